@@ -1,0 +1,33 @@
+PIAZ supply power, slow range, 40 MHz strobe, no hits
+* The whole channel with its logic runs its baseline phase through the sequencer, then strobes
+* with no charge. Power is averaged over 20 clock cycles after the sequence is done.
+.include benches/include/sensor.inc
+.include benches/include/clock.inc
+.include benches/include/supplies.inc
+.include benches/include/outputs.inc
+.include spice/piaz_pixel.spice
+
+.param vdd=1.8
+.param vth=0.13
+.param range=0
+
+* Baseline phase, asynchronous to CLK40
+vaz az_s 0 pwl(0 {vdd} 300.7n {vdd} 301.2n 0)
+raz az_s AZ 1k
+
+* Sensor without charge
+xsensor IN piaz_sensor qe=0 tq=100n ileak=0
+
+* Channel
+xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 AZ RANGE HIT COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DISC STROBE VDD VSS piaz_pixel
+
+.tran 0.25n 1100n
+.meas tran supply_current avg i(vdd) from=600n to=1100n
+.meas tran supply_uw param='-supply_current*vdd*1e6'
+
+.control
+set num_threads=1
+save i(vdd)
+run
+.endc
+.end

@@ -1,0 +1,18 @@
+* PIAZ channel
+.include spice/piaz_analog.spice
+.include build/logic/piaz_seq.spice
+.include build/logic/piaz_tot.spice
+
+.subckt piaz_pixel IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 AZ RANGE HIT COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DISC STROBE VDD VSS
+xanalog IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BUSY_CLR DISC STROBE BUSY VDD VSS piaz_analog
+xseq CLK40 AZ AZ_IN AZ_LAT TH_EN STROBE_EN RST_N VDD VSS piaz_seq
+xtot CLK40 STROBE DISC BUSY RANGE RST_N HIT COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 BUSY_CLR VDD VSS piaz_tot
+
+* Estimated wire loads until layout
+cw_az_in AZ_IN VSS 3f
+cw_az_lat AZ_LAT VSS 3f
+cw_th_en TH_EN VSS 3f
+cw_strobe_en STROBE_EN VSS 3f
+cw_busy_clr BUSY_CLR VSS 3f
+cw_rst_n RST_N VSS 4f
+.ends piaz_pixel
