@@ -22,6 +22,7 @@ build/xschem/%.spice: xschem/%.sch
 	rm -f $(@D)/$*.raw.spice
 
 include mk/logic.mk
+include mk/schematics.mk
 
 # Run the whole channel at typical and print HIT and COUNT for 10 ke- in both ranges
 channel: build

@@ -2,7 +2,8 @@ PIAZ whole channel with its logic, both ranges
 * Each range runs two baseline phases through the sequencer, AZ falling 0.7 ns after a CLK40 edge
 * and then 12.9 ns after one. Each phase is followed by a quiet window with no charge and a hit:
 * 10 ke- after both phases in the slow range, 10 ke- and then 3 ke- in the fast range.
-* The post script checks the hit flag, the count and the quiet windows from the written edges.
+* The latch input peaks about 60 ns after the charge in the slow range and 45 ns after it in the fast
+* range. The post script checks the hit flag, the count and the quiet windows from the written edges.
 .include benches/include/sensor.inc
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
@@ -12,7 +13,7 @@ PIAZ whole channel with its logic, both ranges
 .param vdd=1.8
 .param vth=0.13
 .param range=0
-.param tpk=60n
+.param tpk={60n-15n*range}
 .param qsecond=10000
 
 * Two baseline phases, asynchronous to CLK40

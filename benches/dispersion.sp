@@ -1,7 +1,7 @@
 PIAZ threshold dispersion after auto-zero, one mismatch sample
-* Slow range, in-time phase. The threshold is bisected twice: once after the normal baseline phase,
-* and once with the latch-side switches held open, so that the output offset is never stored on Caz
-* and the figure shows the threshold before compensation.
+* Slow range, in-time phase. The threshold is bisected after the normal baseline phase. The figure
+* before compensation adds back the preamplifier output offset that auto-zero stored on Caz, taken
+* at the input through the signal per electron at the latch input, measured with the threshold off.
 .include benches/include/sensor.inc
 .include benches/include/phases.inc
 .include benches/include/clock.inc
@@ -13,7 +13,6 @@ PIAZ threshold dispersion after auto-zero, one mismatch sample
 .param range=0
 .param qe=2000
 .param tpk=60n
-.param azlat_on=1
 .param th_on=1
 
 * Sensor
@@ -25,37 +24,47 @@ cdisc DISC 0 5f
 
 .control
 set num_threads=1
-save v(disc) v(vdd)
+save v(disc) v(vdd) v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp.op) v(xdut.xdisc.xpreamp.on)
 
-* Bisect between 0 and 4000 e-, first with auto-zero and then without it
-foreach mode 1 0
-  alterparam azlat_on = $mode
-  set low = 0
-  set high = 4000
-  set step = 0
-  while $step < 8
-    let middle = ($low + $high) / 2
-    set middle = "$&middle"
-    alterparam qe = $middle
-    reset
-    tran 0.1n 800n
-    meas tran disc_bisect max v(disc) from=480n to=800n
-    if disc_bisect gt v(vdd)[0] / 2
-      set high = $middle
-    else
-      set low = $middle
-    end
-    let step = $step + 1
-    set step = "$&step"
-  end
-  let found = ($low + $high) / 2
-  if $mode = 1
-    set compensated = "$&found"
+* Measure the stored offset and the signal per electron with the threshold off
+alterparam th_on = 0
+alterparam qe = 1000
+reset
+tran 0.1n 720n
+let stored = v(xdut.xdisc.xpreamp.op) - v(xdut.xdisc.xpreamp.on)
+let latch_diff = v(xdut.xdisc.latp) - v(xdut.xdisc.latn)
+meas tran stored_offset find stored at=399n
+meas tran latch_base find latch_diff at=530n
+meas tran latch_peak max latch_diff from=540n to=700n
+let latch_per_e = (latch_peak - latch_base) / 1000
+set stored_offset = "$&stored_offset"
+set latch_per_e = "$&latch_per_e"
+
+* Bisect the threshold between 500 and 3000 e- in 7 steps
+alterparam th_on = 1
+set low = 500
+set high = 3000
+set step = 0
+while $step < 7
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alterparam qe = $middle
+  reset
+  tran 0.1n 800n
+  meas tran disc_bisect max v(disc) from=480n to=800n
+  if disc_bisect gt v(vdd)[0] / 2
+    set high = $middle
   else
-    set raw = "$&found"
+    set low = $middle
   end
+  let step = $step + 1
+  set step = "$&step"
 end
-echo "threshold_e = $compensated"
-echo "threshold_raw_e = $raw"
+let threshold = ($low + $high) / 2
+let offset_e = $stored_offset / $latch_per_e
+let raw = threshold - offset_e
+echo "threshold_e = $&threshold"
+echo "offset_stored_e = $&offset_e"
+echo "threshold_raw_e = $&raw"
 .endc
 .end

@@ -12,7 +12,6 @@ PIAZ threshold shift with 5 nA of sensor leakage
 .param range=0
 .param qe=2000
 .param tpk=60n
-.param azlat_on=1
 .param th_on=1
 .param leak=0
 

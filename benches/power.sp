@@ -21,13 +21,12 @@ xsensor IN piaz_sensor qe=0 tq=100n ileak=0
 * Channel
 xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 AZ RANGE HIT COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DISC STROBE VDD VSS piaz_pixel
 
-.tran 0.25n 1100n
-.meas tran supply_current avg i(vdd) from=600n to=1100n
-.meas tran supply_uw param='-supply_current*vdd*1e6'
-
 .control
 set num_threads=1
-save i(vdd)
-run
+save i(vdd) v(vdd)
+tran 0.25n 1100n
+meas tran supply_current avg i(vdd) from=600n to=1100n
+let supply_uw = -supply_current * v(vdd)[0] * 1e6
+echo "supply_uw = $&supply_uw"
 .endc
 .end

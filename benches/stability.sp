@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vfast fast 0 {vdd}
 
-* Bias and amplifier for each loop and range; inputs with the sensor, outputs with the next stage
+* Build one amplifier with its own bias, the sensor on IN and the next stage on CSA_OUT
 .subckt csa_bench range a b_cf b_krum vdd vss
 iref vdd iref 1u
 xbias iref range vcm ipre iosc vbp vcp vbn vcn vbk vref vdd vss piaz_bias
@@ -22,7 +22,8 @@ xpre ipre ipre vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 p
 xosc iosc iosc vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* Middlebrook injection: series voltage from the driving node A to B, shunt current into B
+* Break the Cf loop (cases 1, 2), then the Krummenacher loop (cases 3, 4), slow range first. Middlebrook's
+* method: a series voltage from the driving node a to x, then a shunt current into x, ahead of the loop input b
 .param av=1 ai=0
 xcs0 vss a1 b1 a1 vdd vss csa_bench
 vi1 x1 a1 dc 0 ac {av}
@@ -84,7 +85,7 @@ while k le 4
     let margin = margin - 360
   end
   let pm[k-1] = margin
-  echo case $&k crossover_hz = $&fc phase_margin_deg = $&margin
+  echo case $&k: crossover $&fc Hz, phase margin $&margin deg
   let k = k + 1
 end
 

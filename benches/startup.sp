@@ -4,7 +4,7 @@ PIAZ CSA start-up from a supply ramp
 .include build/xschem/piaz_csa.spice
 .param vdd=1.8
 
-* Supply ramps from 0 to vdd in 10 us; the reference current rises with it
+* Ramp the supply from 0 to vdd in 10 us, with the reference current rising alongside
 vdd vdd 0 pwl(0 0 10u {vdd})
 vss vss 0 0
 iref vdd iref pwl(0 0 10u 1u)
@@ -13,7 +13,7 @@ vrange range 0 0
 xbias iref range vcm ipre iosc vbp vcp vbn vcn vbk vref vdd vss piaz_bias
 xcsa in csa_out range vbp vcp vbn vcn vbk vref csa_out csa_out vdd vss piaz_csa
 
-* Sensor on IN, next stage on CSA_OUT, disc current inputs
+* Load IN with the sensor, CSA_OUT with the next stage and IPRE, IOSC with their diodes
 cdet in vss 100f
 cac csa_out pa 37f
 cpa pa vss 20f
@@ -28,7 +28,7 @@ save csa_out
 echo running the supply ramp
 tran 50n 100u 0 100n
 
-* Time of the last sample more than 1 mV away from the final value
+* Find the last sample more than 1 mV away from the final value
 let final = csa_out[length(csa_out) - 1]
 let outside = abs(csa_out - final) gt 1m
 let settle = vecmax(time * outside)

@@ -12,7 +12,6 @@ PIAZ threshold with the pin held at its typical setting
 .param range=0
 .param qe=2000
 .param tpk=60n
-.param azlat_on=1
 .param th_on=1
 
 * Sensor

@@ -86,3 +86,55 @@ First review of the plan
      - minor
      - The ENC measurement divides by the signal at the strobe.
      - ENC integration tests (known answer with a shaping factor), noise bench
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, again without simulation, found the cases
+below. Each was checked against the first-cut circuit with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Auto-zero stores the CSA's instantaneous noise on CAC when the input switches open, and a hit
+       later carries independent noise, so the two add in quadrature. A noise figure from .noise
+       alone misses this term.
+     - serious
+     - The noise bench adds the CSA output noise, integrated over the band and referred to the
+       signal at the strobe, as a sampled term of the ENC estimate. The input reset is not made
+       resistive, so the term is counted in full.
+     - noise bench (enc row at tt, ss and ff)
+   * - S2
+     - A fast-range hit shorter than one CLK40 period is counted but never flagged, because the flop
+       that would raise HIT samples after busy has cleared.
+     - serious
+     - piaz_tot sets a pending flag at the first above decision, synchronises it to CLK40 and holds
+       HIT high for at least one cycle.
+     - channel bench, 3 ke- hit in the fast range at its in-time phase
+   * - S3
+     - A hit just before the baseline phase leaves signal on CSA_OUT that CAC stores as baseline,
+       and the threshold stands far too high for a whole orbit.
+     - serious
+     - Not built. AZ must fall at least 2 us after the last possible hit, which the abort gap allows.
+     - not yet covered: the channel case with a 20 ke- hit just before AZ rises is not built
+   * - S4
+     - One lost latch decision leaves busy set, so every later CLK40 start is blocked and the fast
+       range is dead until the next baseline phase.
+     - serious
+     - piaz_tot raises BUSY_CLR for one CLK40 cycle when busy stays set with no STROBE edge, and
+       piaz_osc clears busy on BUSY_CLR and on STROBE_EN low.
+     - logic block bench with one suppressed decision (benches/blocks/piaz_logic_fast.sp, run at tt
+       by hand, not in CI); the case is not run with the transistor oscillator
+   * - S5
+     - COUNT is overwritten at the first decision of a new hit while HIT is still low, when a reader
+       takes it as valid.
+     - serious
+     - COUNT is driven from an output register that is loaded at the CLK40 edge where HIT falls.
+     - channel bench (COUNT unchanged while HIT is low before each hit)

@@ -3,7 +3,6 @@ CSA output noise and ENC estimate
 .include build/xschem/piaz_bias.spice
 .include build/xschem/piaz_csa.spice
 .param vdd=1.8 rng=0
-.temp 27
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -12,7 +11,7 @@ iref vdd iref 1u
 xbias iref range vcm ipre iosc vbp vcp vbn vcn vbk vref vdd vss piaz_bias
 xcsa in csa_out range vbp vcp vbn vcn vbk vref csa_out csa_out vdd vss piaz_csa
 
-* Sensor, 1500 e- test pulse, next stage
+* Load IN with the sensor and a 1500 e- test pulse, CSA_OUT with the next stage
 cdet in vss 100f
 isig in vss dc 0 ac 1 pwl(0 0 10u 0 10.0002u 0.2403u 10.001u 0.2403u 10.0012u 0)
 cac csa_out pa 37f
@@ -33,7 +32,7 @@ let vnoise_uv = onoise_total*1e6
 set vnoise = $&vnoise_uv
 echo csa_out_noise_uv = $vnoise
 
-* Signal per electron at the peak, 1500 e-
+* Take the signal per electron at the peak of 1500 e-
 echo running the 1500 e- pulse
 save csa_out
 tran 0.2n 10.3u 0 1n
@@ -43,5 +42,6 @@ let uv_per_e = (peak - base)/1500*1e6
 let enc = $vnoise/uv_per_e
 echo uv_per_e = $&uv_per_e
 echo enc_csa_e = $&enc
+echo ENC is an estimate from .noise at CSA_OUT, before the preamplifier
 .endc
 .end

@@ -3,13 +3,12 @@ CSA pulse response in both ranges
 .include build/xschem/piaz_bias.spice
 .include build/xschem/piaz_csa.spice
 .param vdd=1.8
-.temp 27
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vfast fast 0 {vdd}
 
-* Amplifier with its own bias, the sensor on IN and the next stage on CSA_OUT
+* Build the amplifier with its own bias, the sensor on IN and the next stage on CSA_OUT
 .subckt csa_bench range out vdd vss q=0 leak=0
 iref vdd iref 1u
 xbias iref range vcm ipre iosc vbp vcp vbn vcn vbk vref vdd vss piaz_bias
@@ -25,7 +24,7 @@ xpre ipre ipre vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 p
 xosc iosc iosc vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* Electrons drawn from IN at 20 us: 1500 e-, 10 ke- and 20 ke- in each range
+* Draw 1500 e-, 10 ke- and 20 ke- from IN at 20 us, in each range
 xs1 vss s1 vdd vss csa_bench q=0.2403f
 xs2 vss s2 vdd vss csa_bench q=1.602f
 xs3 vss s3 vdd vss csa_bench q=3.204f
@@ -38,12 +37,12 @@ set num_threads=1
 save s1 s2 s3 f1 f2 f3
 tran 0.2n 21u 0 1n
 
-* Measure baseline, peak, peaking time and the width 50 mV above baseline
+* Measure baseline, peak, peaking time and the width 20 mV above baseline
 foreach node s1 s2 s3 f1 f2 f3
   meas tran base find v($node) at=19.99u
   meas tran peak max v($node) from=20u to=20.5u
   meas tran tpeak when v($node)=peak-1u rise=1 from=20u
-  let level = base + 0.05
+  let level = base + 0.02
   meas tran tup when v($node)=level rise=1 from=20u
   meas tran tdown when v($node)=level fall=1 from=20u
   meas tran floor min v($node) from=20u to=21u
@@ -51,7 +50,7 @@ foreach node s1 s2 s3 f1 f2 f3
   let tpeak_ns = (tpeak - 20u)*1e9
   let width_ns = (tdown - tup)*1e9
   let under_mv = (base - floor)*1e3
-  echo $node baseline_v = $&base amp_mv = $&amp_mv tpeak_ns = $&tpeak_ns width_50mv_ns = $&width_ns undershoot_mv = $&under_mv
+  echo $node baseline_v = $&base amp_mv = $&amp_mv tpeak_ns = $&tpeak_ns width_20mv_ns = $&width_ns undershoot_mv = $&under_mv
 end
 .endc
 .end

@@ -1,13 +1,12 @@
 * Baseline phase driven from the bench
 * Each phase is a 0.5 ns edge through 1 kOhm, changing 0.3 ns after a CLK40 rising edge as the
 * sequencer's flops would: AZ_IN opens at taz, AZ_LAT four cycles later, the threshold steps one
-* cycle after that and strobing starts two cycles later. With azlat_on=0 the latch side is never
-* reset, so no output offset is stored, and with th_on=0 the threshold is never applied. The DC
-* values hold the switches open and the latch in reset, the state that .noise needs.
+* cycle after that and strobing starts two cycles later. With th_on=0 the threshold is never
+* applied. The DC values hold the switches open and the latch in reset, the state that .noise needs.
 .param taz=300.3n
 vazin azin_s 0 dc 0 pwl(0 {vdd} {taz} {vdd} {taz+0.5n} 0)
 razin azin_s AZ_IN 1k
-vazlat azlat_s 0 dc 0 pwl(0 {vdd*azlat_on} {taz+100n} {vdd*azlat_on} {taz+100.5n} 0)
+vazlat azlat_s 0 dc 0 pwl(0 {vdd} {taz+100n} {vdd} {taz+100.5n} 0)
 razlat azlat_s AZ_LAT 1k
 vthen then_s 0 dc {vdd*th_on} pwl(0 0 {taz+125n} 0 {taz+125.5n} {vdd*th_on})
 rthen then_s TH_EN 1k

@@ -68,15 +68,30 @@ proc ::edges::times_of {crossings direction} {
     return $result
 }
 
+# Keep the crossings at or after a time
+proc ::edges::after_time {crossings from} {
+    set result {}
+    foreach {time kind} $crossings {
+        if {$time >= $from} {
+            lappend result $time $kind
+        }
+    }
+    return $result
+}
+
 # Measure one run. Returns a dict with tot, and with a strobe vector also
-# frequency and count. Times are in seconds, the frequency in Hz.
-proc ::edges::measure {path level {disc 1} {strobe ""}} {
+# frequency and count. Times are in seconds, the frequency in Hz. Edges
+# before the time from are ignored, such as a latch's power-up state.
+proc ::edges::measure {path level {disc 1} {strobe ""} {from 0.0}} {
     if {![string is double -strict $level]} {
         error "edges: the level must be a number, got $level"
     }
+    if {![string is double -strict $from]} {
+        error "edges: the start time must be a number, got $from"
+    }
     set data [::wrdata::read $path]
     lassign [::wrdata::vector $data $disc] disc_t disc_v
-    set disc_edges [crossings $disc_t $disc_v $level]
+    set disc_edges [after_time [crossings $disc_t $disc_v $level] $from]
 
     # the burst runs from the first rising edge of DISC to the next falling edge
     set rises [times_of $disc_edges rise]
@@ -100,7 +115,7 @@ proc ::edges::measure {path level {disc 1} {strobe ""}} {
     }
 
     lassign [::wrdata::vector $data $strobe] strobe_t strobe_v
-    set strobe_edges [crossings $strobe_t $strobe_v $level]
+    set strobe_edges [after_time [crossings $strobe_t $strobe_v $level] $from]
 
     # counted decisions: STROBE falling edges with DISC held high
     set counted {}

@@ -7,6 +7,8 @@ source [file join [file dirname [file normalize [info script]]] edges.tcl]
 # Find the runs the deck wrote
 set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}]
 set level [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) / 2.0 : 0.9}]
+# Strobing starts at 475 ns in the deck; the latch holds its power-up state before that
+set strobing 470e-9
 set runs [lsort -dictionary [glob -nocomplain -directory $folder fast_run_*]]
 if {[llength $runs] != 5} {
     puts stderr "fast: expected 5 runs in $folder, found [llength $runs]"
@@ -19,8 +21,8 @@ set frequencies {}
 set counts {}
 foreach run $runs {
     if {[catch {
-        set disc_only [::edges::measure $run $level 2]
-        set with_strobe [::edges::measure $run $level 2 1]
+        set disc_only [::edges::measure $run $level 2 "" $strobing]
+        set with_strobe [::edges::measure $run $level 2 1 $strobing]
     } message]} {
         puts stderr "fast: $message"
         exit 1
