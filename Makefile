@@ -27,6 +27,7 @@ include mk/schematics.mk
 # Run the whole channel at typical and print HIT and COUNT for 10 ke- in both ranges
 channel: build
 	signoff sim signoff/piaz.toml channel --corner tt
+	@cat build/signoff/piaz.sim.channel/spec/channel/tt/post.log
 
 # Run the measurement tests, then every sign-off configuration
 test: build tcltest signoff

@@ -54,6 +54,18 @@ test edges-2.4 {vectors chosen by header name} -body {
     summary [edges::measure [case edges_burst_named.txt] 0.9 v(disc) v(strobe)]
 } -result {tot 44.000 mhz 250.00 count 12}
 
+test edges-2.6 {a power-up level of DISC before the start time is ignored} -body {
+    summary [edges::measure [case edges_powerup.txt] 0.9 1 2 8e-9]
+} -result {tot 44.000 mhz 250.00 count 12}
+
+test edges-2.7 {without a start time the power-up level ends the burst early} -body {
+    edges::measure [case edges_powerup.txt] 0.9 1 2
+} -returnCodes error -match glob -result {*fewer than two STROBE edges*}
+
+test edges-2.8 {a start time that is no number fails} -body {
+    edges::measure [case edges_powerup.txt] 0.9 1 2 soon
+} -returnCodes error -match glob -result {*start time must be a number*}
+
 test edges-2.5 {command line prints the figures} -body {
     run_edges 0.9 [case edges_burst_250mhz.txt]
 } -result [list 0 "tot_ns = 44\nosc_mhz = 250\ncount = 12"]

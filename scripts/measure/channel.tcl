@@ -13,6 +13,7 @@ set windows {
     hit   0.68e-6 1.05e-6
     quiet 1.37e-6 1.73e-6
     hit   1.73e-6 2.15e-6
+    small 2.15e-6 2.50e-6
 }
 # HIT must change within this time after a CLK40 rising edge
 set clock_to_flag 2e-9
@@ -75,11 +76,12 @@ proc on_clock {edges clock_rises} {
     return 1
 }
 
-# Check one range and return {ok first_count}
+# Check one range and return {ok first_count small_ok}
 proc check_run {label path} {
     set waves [load_run $path]
     set clock_rises [edges_of $waves clk40 rise]
     set ok 1
+    set small_ok 1
     set first_count ""
     foreach {kind from to} $::windows {
         set disc_rises [inside [edges_of $waves disc rise] $from $to]
@@ -111,17 +113,21 @@ proc check_run {label path} {
         }
         set good [expr {$decisions > 0 && $flagged && $aligned && $held && $count == $expected}]
         puts "$window: decisions $decisions, COUNT $count (before $before), HIT rises [llength $hit_rises] falls [llength $hit_falls], on clock edges $aligned, held while HIT low $held: [expr {$good ? {ok} : {FAIL}}]"
+        if {$kind eq "small"} {
+            set small_ok $good
+            continue
+        }
         set ok [expr {$ok && $good}]
         if {$first_count eq ""} {
             set first_count $count
         }
     }
-    return [list $ok $first_count]
+    return [list $ok $first_count $small_ok]
 }
 
 if {[catch {
-    lassign [check_run slow [file join $folder channel_slow.dat]] slow_ok count_slow
-    lassign [check_run fast [file join $folder channel_fast.dat]] fast_ok count_fast
+    lassign [check_run slow [file join $folder channel_slow.dat]] slow_ok count_slow small_slow_ok
+    lassign [check_run fast [file join $folder channel_fast.dat]] fast_ok count_fast small_fast_ok
 } message]} {
     puts stderr "channel: $message"
     exit 1
@@ -129,3 +135,5 @@ if {[catch {
 puts "function_ok = [expr {$slow_ok && $fast_ok}]"
 puts "count_slow = $count_slow"
 puts "count_fast = $count_fast"
+puts "small_slow_ok = $small_slow_ok"
+puts "small_fast_ok = $small_fast_ok"

@@ -7,7 +7,7 @@ sys.dont_write_bytecode = True
 
 from schematic import Schematic, command_line
 
-OUT, P = command_line(dict(Wc=4, Lc=3, Wb=0.5, Lb=2, Ws=4.2, Ldl=1.0, Nload=1.0, Wson=1.5, Wsop=1.0, Wsop2=2.0))
+OUT, P = command_line(dict(Wc=4, Lc=3, Wb=0.5, Lb=2, Ws=4.2, Ldl=2.5, Nload=1.0, Wson=1.5, Wsop=1.0, Wsop2=2.0))
 
 c = Schematic(__file__)
 for name, direction in [('CLK40', 'in'), ('STROBE_EN', 'in'), ('BUSY_CLR', 'in'), ('RANGE', 'in'), ('DISC', 'in'),
@@ -37,7 +37,7 @@ c.nmos('MKN1', 'KEEP_N', 'EN_LAT', 'VSS', 0.42, 0.15, 'clocked keeper, minimum')
 
 # Draw the start one-shot, its width set by a long-L inverter chain
 for i, (a, y) in enumerate([('CLKF', 'DLY1'), ('DLY1', 'DLY2'), ('DLY2', 'CLKD_N')]):
-    c.inverter('MDL%d' % i, a, y, L=P['Ldl'], note='long L sets the start pulse width near 1 ns')
+    c.inverter('MDL%d' % i, a, y, L=P['Ldl'], note='long L sets the start pulse near 2.5 ns, longer than a slow first decision')
 c.nand('MST', ['CLKF', 'CLKD_N', 'EN_LAT'], 'START_N', note='start pulse, minimum NAND')
 c.inverter('MSTI', 'START_N', 'START')
 

@@ -39,7 +39,63 @@ CI_TIME
 
 ## Design
 
-DESIGN_TEXT
+### Signal path
+
+The sensor collects electrons, so the CSA output rises from a baseline near 0.4 V. The CSA is a
+single-ended folded cascode with an NMOS input device (3.9 uA) and a feedback capacitor Cf of two MIM
+unit cells in series (about 4.6 fF, 30 uV/e- at the peak). A Krummenacher pair discharges Cf at
+IKRUM/2 and compensates up to 5 nA of sensor leakage. IKRUM is 15 nA in the slow range and 60 nA in
+the fast range, switched inside piaz_csa together with the compensation mirror, so a range change
+leaves the loop balanced.
+
+The preamplifier couples CSA_OUT through CAC (four unit cells) into a differential pair with
+diode-connected and cross-coupled PMOS loads. Its reference input carries a matching dummy CAC, and
+the threshold capacitor Cth (one unit cell) steps its bottom plate from VSS to VTH after auto-zero.
+The output offset is stored on Caz (five unit cells a side). Cf, Cth, CAC and Cinj are built from
+one 2 x 2 um cap_mim_m3_1 cell, so their ratios hold over the capacitor corners.
+
+The latch is a StrongARM stage with an SR output latch that holds DISC while STROBE is low. In the
+slow range STROBE follows CLK40. In the fast range a CLK40 edge fires a start pulse and sets busy,
+each above decision returns through a current-starved inverter pair as the next strobe, and a below
+decision clears busy. CLK40 starts are blocked while busy.
+
+### Baseline phase and logic
+
+AZ runs once an orbit. piaz_seq synchronises it to CLK40, opens the input reset switches, four
+cycles later the latch-side switches, one cycle later steps the threshold, and two cycles later
+releases strobing and the logic together. piaz_tot counts above decisions on the falling edge of
+STROBE, enabled by DISC through a clock gate, and saturates at 63. HIT is raised in the CLK40 domain
+for at least one cycle per hit, COUNT is loaded into an output register where HIT falls, and a
+watchdog pulses BUSY_CLR when busy stays set with no strobe.
+
+### Threshold setting
+
+The threshold is VTH times the Cth to CAC ratio at the preamplifier input, referred to the input
+through the CSA gain and the shaping at the strobe. With the pin at 0.13 V the threshold is near
+1500 e- at typical. The pin is held at that voltage at every corner.
+
+### Ports
+
+| port | direction | description |
+|---|---|---|
+| IN | analog in | sensor bump, 100 fF, up to 5 nA of leakage drawn from the node |
+| VDD, VSS | supply | 1.62 to 1.98 V, -30 to 60 C |
+| IREF | analog in | 1 uA into the pin from a source at VDD |
+| VTH | analog in | threshold voltage, 0.13 V for 1500 e- at typical |
+| VCAL_HI, VCAL_LO | analog in | calibration levels of the injection step |
+| INJ | digital in | injection strobe; high steps Cinj down and injects electrons |
+| CLK40 | digital in | 40 MHz clock |
+| AZ | digital in | baseline phase, asynchronous to CLK40, at least 250 ns once an orbit |
+| RANGE | digital in | 0 slow (strobed by CLK40, IKRUM 15 nA), 1 fast (local oscillator, IKRUM 60 nA) |
+| HIT | digital out | rises at the CLK40 edge after the first above decision, high for at least one cycle |
+| COUNT[5:0] | digital out | above decisions of the last hit, saturating at 63, valid while HIT is low |
+| DISC, STROBE | test out | latch decision and strobe |
+
+### What is not built yet
+
+The real-number model, the logic bench and flow, the drawn and extracted piaz_disc, the hold and
+range benches and the planted faults are not built yet. Each stands in `signoff/pending` with its
+reason, together with every row that misses.
 
 ## Layout of the repository
 

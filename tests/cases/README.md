@@ -12,6 +12,7 @@ These files were written by the project for the tests in `tests/`. They are not 
 | edges_burst_250mhz.txt | DISC and STROBE, a start strobe and 12 loop strobes every 4 ns | 12 counted, 44 ns from the first to the last counted edge, 48 ns of DISC, 250 MHz |
 | edges_burst_named.txt | the same burst with a header and the vectors in the other order | as above |
 | edges_burst_333mhz.txt | the same burst every 3 ns | 12 counted, 33 ns, 333.3 MHz |
+| edges_powerup.txt | the 250 MHz burst after a DISC pulse from 0.6 to 5.1 ns, as a latch settles into its power-up state | as the 250 MHz burst when edges before 8 ns are ignored |
 | edges_inverted.txt | the 250 MHz burst with DISC inverted | error |
 | *_truncated.txt, *_nonnumeric.txt, *_empty.txt | a cut last line, a text field, an empty file | error |
 
