@@ -36,7 +36,7 @@ First review of the plan
      - serious
      - A busy flag in piaz_osc blocks CLK40 starts while the loop runs. The start pulse has a fixed
        width.
-     - fast bench, charge arrival swept over one loop period
+     - fast bench, charge arrival swept over five points of one loop period at tt, ss and ff
    * - R4
      - DISC is sampled by the edge that changes it, so the first or last decision can be lost.
      - serious
@@ -65,7 +65,8 @@ First review of the plan
      - A RANGE change unbalances the Krummenacher loop.
      - serious
      - The compensation mirror switches with RANGE in the ratio of the Krummenacher tail.
-     - startup and stability benches. The range bench is not built yet.
+     - startup and stability benches at tt, ss and ff, and the block bench
+       benches/blocks/csa_range.sp run by hand at tt. The range bench is not built yet.
    * - R9
      - The dispersion budget does not close with a 10 mV latch offset and a gain of 6.
      - serious
@@ -84,8 +85,8 @@ First review of the plan
    * - R12
      - The ENC divisor was Q/Cf instead of the signal at the strobe.
      - minor
-     - The ENC measurement divides by the signal at the strobe.
-     - ENC integration tests (known answer with a shaping factor), noise bench
+     - The ENC measurement divides by the signal at the strobe, measured in the same deck.
+     - ENC integration tests in tests/enc.test, noise bench
 
 Second review of the plan
 -------------------------
@@ -117,7 +118,8 @@ below. Each was checked against the first-cut circuit with the shortest run that
      - serious
      - piaz_tot sets a pending flag at the first above decision, synchronises it to CLK40 and holds
        HIT high for at least one cycle.
-     - channel bench, 3 ke- hit in the fast range at its in-time phase
+     - channel bench, a 4 ke- hit in the fast range whose burst is shorter than one CLK40 period,
+       and a 3 ke- hit in each range, at tt, ss and ff
    * - S3
      - A hit just before the baseline phase leaves signal on CSA_OUT that CAC stores as baseline,
        and the threshold stands far too high for a whole orbit.

@@ -17,7 +17,46 @@ trim DAC.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: the xschem leaf cells and the SPICE levels above them,
+simulated in ngspice with junction areas and estimated wire loads, with the logic as the kit's
+transistor netlists in the channel and power benches. No layout is drawn yet. The figures come from
+one whole `signoff run signoff/piaz.toml` at commit b6bd793 on this machine (8 cores); each row
+names its bench in `benches/`.
+
+| row (bench) | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| detect_2000e_typical (threshold) | at least 1 hit | 1 | | | met |
+| reject_1000e_typical (threshold) | at most 0 hits | 0 | | | met |
+| detect_2000e (threshold) | at least 1 hit | 1 | 1 | 1 | met |
+| reject_1000e (threshold) | at most 0 hits | 0 | 0 | 0 | met |
+| function_typical (channel) | pass | pass | | | met |
+| function (channel) | pass | pass | pass | pass | met |
+| enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 161.8 | 152.7 | 192.3 | met |
+| dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 117.9 | | | met |
+| tot_fast (fast) | at most 90 ns | 80.8 | 90.6 | 77.4 | unmet at ss, pending |
+| osc_frequency (fast), schematic until piaz_disc is drawn | 160 to 320 MHz | 281 | 187 | 309.6 | met on the schematic |
+| power (power) | at most 32 uW | 31.7 | | | met |
+| csa_stability (stability) | at least 60 deg | 69.8 | 71.3 | 68.3 | met |
+| krummenacher_stability (stability) | at least 60 deg | 42.9 | 45.3 | 35.0 | unmet in the fast range, pending |
+| startup (startup) | at most 80 us | 34.1 | 38.0 | 30.6 | met |
+| leakage_shift (leakage), stretch | at most 100 e- | 0 | 29.7 | 29.7 | met, bisection step 30 e- |
+| model_agreement, inl_slow, inl_fast (model) | | | | | not built |
+| logic_bench, logic_reset, flow rows (logic, flow) | | | | | not built |
+
+Figures printed beside the rows by the same run:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| threshold with VTH at 0.13 V (threshold bench) | 1521 e- | 1729 e- | 1284 e- |
+| threshold sigma before compensation, 30 samples (dispersion bench, output offset added back) | 1087 e- | | |
+| ENC from .noise alone, slow range (noise bench) | 99 e- | 87 e- | 137 e- |
+| ENC estimate in the fast range (noise bench) | 240 e- | 218 e- | 292 e- |
+| fast-range count for 10 ke-, over the arrival sweep (fast bench) | 20 to 21 | 15 to 16 | 21 to 22 |
+| slow-range count for 10 ke- (channel bench) | 10 | 10 | 10 |
+
+The ENC estimate adds, in quadrature, the CSA output noise that CAC stores when the input switches
+open (126 e- at tt), and the kT/C of the input nodes and of Caz, to the .noise figure at the latch
+input. ngspice has no periodic noise analysis, so this is an estimate and is labelled as one.
 
 ## Commands
 
@@ -34,6 +73,12 @@ every failure is on the pending list in `signoff/pending`.
 
 `.ci/run` installs the Debian packages it uses, checks the tools of the machine image and runs
 `make test`.
+
+The sign-off configuration `signoff/piaz.toml` includes the locked limits and lists the analog leaf
+cells piaz_csa, piaz_bias, piaz_inj and piaz_disc in its library. The logic is not listed: the
+netlists that `make` synthesises into `build/logic/` are `.include`d by `spice/piaz_pixel.spice`, and
+`signoff` supplies the kit's sky130_fd_sc_hd transistor netlists for their cells. The schematics in
+`xschem/` are drawn by the scripts in `scripts/schematics/` (`make schematics`).
 
 CI_TIME
 
