@@ -25,8 +25,8 @@ cdisc DISC 0 5f
 
 * Hold the floating nodes near VCM for the operating point of .noise
 * With the switches open, junction leakage and ngspice's gmin would pull them towards VSS and turn
-* the preamplifier off. The noiseless 10 GOhm paths cut off below 300 Hz, under the band, and move
-* the transient by nothing measurable.
+* the preamplifier off. The noiseless 10 GOhm paths cut off below 300 Hz, under the band, and their
+* time constant of about 500 us is long against the 720 ns transient.
 rhold_a xdut.xdisc.xpreamp.a xdut.vcm 10g noisy=0
 rhold_b xdut.xdisc.xpreamp.b xdut.vcm 10g noisy=0
 rhold_p xdut.xdisc.latp xdut.vcm 10g noisy=0

@@ -60,7 +60,8 @@ First review of the plan
      - serious
      - The sequencer piaz_seq holds the latch in reset and the loop off until two cycles after the
        threshold step, and releases the logic reset synchronously.
-     - channel bench, AZ falling at two CLK40 phases in both ranges, quiet window after each
+     - channel bench, AZ falling 0.7 ns after, 12.9 ns after and 0.6 ns before a CLK40 edge in both
+       ranges, with a quiet window after each, at tt, ss and ff
    * - R8
      - A RANGE change unbalances the Krummenacher loop.
      - serious

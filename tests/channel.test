@@ -12,7 +12,7 @@ file mkdir $scratch
 # Write a wrdata file of digital vectors, each given as its level at time 0 and the times at
 # which it toggles. Edges are 0.2 ns ramps, so a crossing at 0.9 V lies 0.1 ns after the toggle.
 proc write_run {path waves} {
-    set times {0.0 2.5e-6}
+    set times {0.0 3.2e-6}
     dict for {name wave} $waves {
         foreach toggle [lrange $wave 1 end] {
             lappend times $toggle [expr {$toggle + 0.2e-9}]
@@ -48,7 +48,7 @@ proc write_run {path waves} {
 # Clock edges every 25 ns
 proc clock_toggles {} {
     set toggles {}
-    for {set edge 0} {$edge < 88} {incr edge} {
+    for {set edge 0} {$edge < 128} {incr edge} {
         lappend toggles [expr {$edge * 25e-9}] [expr {$edge * 25e-9 + 12.5e-9}]
     }
     return $toggles

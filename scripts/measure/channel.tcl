@@ -13,7 +13,8 @@ set windows {
     hit   0.68e-6 1.05e-6
     quiet 1.37e-6 1.73e-6
     hit   1.73e-6 2.15e-6
-    small 2.15e-6 2.50e-6
+    quiet 2.46e-6 2.83e-6
+    small 2.83e-6 3.15e-6
 }
 # HIT must change within this time after a CLK40 rising edge
 set clock_to_flag 2e-9
