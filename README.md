@@ -20,8 +20,9 @@ trim DAC.
 Every figure below is from the schematic: the xschem leaf cells and the SPICE levels above them,
 simulated in ngspice with junction areas and estimated wire loads, with the logic as the kit's
 transistor netlists in the channel and power benches. No layout is drawn yet. The figures come from
-one whole `signoff run signoff/piaz.toml` at commit b6bd793 on this machine (8 cores); each row
-names its bench in `benches/`.
+the whole `signoff run signoff/piaz.toml` that `.ci/run` made in a clean clone of commit 336d912 on
+an 8-core machine, whose figures equal those of the run at commit b6bd793 before the channel bench
+gained its third baseline phase. Each row names its bench in `benches/`.
 
 | row (bench) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
@@ -80,7 +81,9 @@ netlists that `make` synthesises into `build/logic/` are `.include`d by `spice/p
 `signoff` supplies the kit's sky130_fd_sc_hd transistor netlists for their cells. The schematics in
 `xschem/` are drawn by the scripts in `scripts/schematics/` (`make schematics`).
 
-CI_TIME
+`.ci/run` took 1068 s (17.8 minutes) of wall time on a clean clone of commit 336d912 on an 8-core
+machine, most of it the channel bench, which simulates the logic at transistor level for 3.15 us in
+each range at three corners. It was not timed on a 2-core machine.
 
 ## Design
 
