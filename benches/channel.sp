@@ -18,7 +18,7 @@ PIAZ whole channel with its logic, both ranges
 .param tpk={60n-15n*range}
 .param qsecond=10000
 
-* Two baseline phases, asynchronous to CLK40
+* Three baseline phases, asynchronous to CLK40
 vaz az_s 0 pwl(0 {vdd} 300.7n {vdd} 301.2n 0 1050n 0 1050.5n {vdd} 1362.9n {vdd} 1363.4n 0
 + 2150n 0 2150.5n {vdd} 2449.4n {vdd} 2449.9n 0)
 raz az_s AZ 1k
