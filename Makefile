@@ -7,7 +7,7 @@ XSCHEM_NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all build netlists channel test tcltest signoff pending clean
+.PHONY: all build netlists channel test tcltest signoff pending crossings orbit clean
 all: channel
 
 build: netlists logic
@@ -22,12 +22,11 @@ build/xschem/%.spice: xschem/%.sch
 	rm -f $(@D)/$*.raw.spice
 
 include mk/logic.mk
-include mk/schematics.mk
 
-# Run the whole channel at typical and print HIT and COUNT for 10 ke- in both ranges
+# Run the whole channel at typical through one baseline phase and one 10 ke- hit, both ranges at once
 channel: build
-	signoff sim signoff/piaz.toml channel --corner tt
-	@cat build/signoff/piaz.sim.channel/spec/channel/tt/post.log
+	signoff sim signoff/demo/piaz.toml demo --corner tt --at range=0,1 -j 2 --out build/demo
+	@for log in build/demo/spec/demo/*/post.log; do echo "== $$log"; cat $$log; done
 
 # Run the measurement tests, then every sign-off configuration
 test: build tcltest signoff
@@ -42,6 +41,15 @@ signoff: build
 pending:
 	@echo "== signoff/pending (unmet rows and parts not built yet)"
 	@cat signoff/pending
+
+# Block benches at the crossings of the ranges, written to doc/crossings.md (outside CI)
+crossings: build
+	tclsh scripts/crossings.tcl
+
+# Hold of the stored threshold over a whole orbit at the fast corner, not extrapolated (outside CI)
+orbit: build
+	signoff sim signoff/piaz.toml hold --corner ff --at orbit=1 --out build/orbit
+	@grep -h -E '^(droop_e|latch_drift_mv|input_drift_mv|cf_mid_drift_mv) = ' build/orbit/spec/hold/*/run.log
 
 clean:
 	rm -rf build

@@ -7,6 +7,7 @@ PIAZ threshold dispersion after auto-zero, one mismatch sample
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
 .include spice/piaz_analog.spice
+.include benches/include/logic_load.inc
 
 .param vdd=1.8
 .param vth=0.13
@@ -16,55 +17,90 @@ PIAZ threshold dispersion after auto-zero, one mismatch sample
 .param th_on=1
 
 * Sensor
-xsensor IN piaz_sensor qe={qe} tq={600n-tpk} ileak=0
+xsensor IN piaz_sensor qe={qe} tq={taz-0.3n+225n+nsettle*25n-tpk} ileak=0
 
 * Channel without logic
 xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BUSY_CLR DISC STROBE BUSY VDD VSS piaz_analog
-cdisc DISC 0 5f
 
 .control
 set num_threads=1
 save v(disc) v(vdd) v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp.op) v(xdut.xdisc.xpreamp.on)
 
+* Keep the loop state in variables, because each run starts a new plot
+let from_time = tstrobe + 5n
+set from = "$&from_time"
+let until_time = tedge + 50n
+set until = "$&until_time"
+let stored_at_time = tstrobe - 2n
+set stored_at = "$&stored_at_time"
+let base_at_time = tedge - 70n
+set base_at = "$&base_at_time"
+let peak_from_time = tedge - 60n
+set peak_from = "$&peak_from_time"
+
 * Measure the stored offset and the signal per electron with the threshold off
 alterparam th_on = 0
 alterparam qe = 1000
 reset
-tran 0.1n 720n
+tran 0.1n $until
 let stored = v(xdut.xdisc.xpreamp.op) - v(xdut.xdisc.xpreamp.on)
 let latch_diff = v(xdut.xdisc.latp) - v(xdut.xdisc.latn)
-meas tran stored_offset find stored at=399n
-meas tran latch_base find latch_diff at=530n
-meas tran latch_peak max latch_diff from=540n to=700n
+meas tran stored_offset find stored at=$stored_at
+meas tran latch_base find latch_diff at=$base_at
+meas tran latch_peak max latch_diff from=$peak_from to=$until
 let latch_per_e = (latch_peak - latch_base) / 1000
 set stored_offset = "$&stored_offset"
 set latch_per_e = "$&latch_per_e"
 
-* Bisect the threshold between 500 and 3000 e- in 7 steps
+* Bracket the threshold between 0 and 4000 e-
 alterparam th_on = 1
-set low = 500
-set high = 3000
-set step = 0
-while $step < 7
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam qe = $middle
-  reset
-  tran 0.1n 800n
-  meas tran disc_bisect max v(disc) from=480n to=800n
-  if disc_bisect gt v(vdd)[0] / 2
-    set high = $middle
-  else
-    set low = $middle
+alterparam qe = 0
+reset
+tran 0.1n $until
+meas tran disc_end max v(disc) from=$from to=$until
+let below = disc_end lt v(vdd)[0] / 2
+set below = "$&below"
+alterparam qe = 4000
+reset
+tran 0.1n $until
+meas tran disc_end max v(disc) from=$from to=$until
+let above = disc_end gt v(vdd)[0] / 2
+set above = "$&above"
+
+* Bisect in 7 steps, about 30 e-; print no threshold when the ends do not bracket it
+if $below = 1
+  if $above = 1
+    set low = 0
+    set high = 4000
+    set step = 0
+    while $step < 7
+      let middle = ($low + $high) / 2
+      set middle = "$&middle"
+      alterparam qe = $middle
+      reset
+      tran 0.1n $until
+      meas tran disc_bisect max v(disc) from=$from to=$until
+      if disc_bisect gt v(vdd)[0] / 2
+        set high = $middle
+      else
+        set low = $middle
+      end
+      let step = $step + 1
+      set step = "$&step"
+    end
+    let threshold = ($low + $high) / 2
+    let offset_e = $stored_offset / $latch_per_e
+    let raw = threshold - offset_e
+    echo "threshold_e = $&threshold"
+    echo "offset_stored_e = $&offset_e"
+    echo "threshold_raw_e = $&raw"
   end
-  let step = $step + 1
-  set step = "$&step"
 end
-let threshold = ($low + $high) / 2
-let offset_e = $stored_offset / $latch_per_e
-let raw = threshold - offset_e
-echo "threshold_e = $&threshold"
-echo "offset_stored_e = $&offset_e"
-echo "threshold_raw_e = $&raw"
+if $below = 0
+  echo "threshold not bracketed: DISC fires at 0 e-"
+end
+if $above = 0
+  echo "threshold not bracketed: no hit at 4000 e-"
+end
 .endc
 .end

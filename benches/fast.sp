@@ -1,11 +1,14 @@
 PIAZ fast range, 10 ke- with the charge arrival swept over one loop period
-* The latch runs as its own oscillator. Each run writes STROBE and DISC around the hit, and the
-* post script takes ToT, loop frequency and count from the edges, keeping the worst run.
+* The latch runs as its own oscillator. The first run measures the loop period at this corner, and
+* seven more move the arrival in steps of an eighth of it. Each run writes STROBE, DISC, BUSY and
+* STROBE_EN around the hit, and the post script takes ToT, loop frequency and count from the edges,
+* keeping the worst run.
 .include benches/include/sensor.inc
 .include benches/include/phases.inc
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
 .include spice/piaz_analog.spice
+.include benches/include/logic_load.inc
 
 .param vdd=1.8
 .param vth=0.13
@@ -16,23 +19,38 @@ PIAZ fast range, 10 ke- with the charge arrival swept over one loop period
 .param shift=0
 
 * Sensor
-xsensor IN piaz_sensor qe={qe} tq={600n-tpk+shift} ileak=0
+xsensor IN piaz_sensor qe={qe} tq={taz-0.3n+225n+nsettle*25n-tpk+shift} ileak=0
 
 * Channel without logic
 xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BUSY_CLR DISC STROBE BUSY VDD VSS piaz_analog
-cdisc DISC 0 5f
 
 .control
 set num_threads=1
-save v(disc) v(strobe) v(busy)
+save v(disc) v(strobe) v(busy) v(strobe_en) v(vdd)
+let until_time = tedge + 250n
+set until = "$&until_time"
+let burst_time = tedge - 10n
+set burst = "$&burst_time"
 
-* Sweep the arrival over one loop period, about 4 ns
-set run = 0
-foreach offset 0 0.8n 1.6n 2.4n 3.2n
+* Measure the loop period inside the burst of the first run
+tran 0.1n $until
+wrdata fast_run_0 v(strobe) v(disc) v(busy) v(strobe_en)
+let level = v(vdd)[0] / 2
+meas tran second_rise when v(strobe)=$&level rise=2 td=$burst
+meas tran sixth_rise when v(strobe)=$&level rise=6 td=$burst
+let period_step = (sixth_rise - second_rise) / 4 / 8
+set period_step = "$&period_step"
+echo "loop period step $period_step s"
+
+* Sweep the arrival over the rest of one period
+set run = 1
+while $run < 8
+  let offset = $run * $period_step
+  set offset = "$&offset"
   alterparam shift = $offset
   reset
-  tran 0.1n 760n
-  wrdata fast_run_$run v(strobe) v(disc) v(busy)
+  tran 0.1n $until
+  wrdata fast_run_$run v(strobe) v(disc) v(busy) v(strobe_en)
   let run = $run + 1
   set run = "$&run"
 end

@@ -6,6 +6,7 @@ PIAZ threshold shift with 5 nA of sensor leakage
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
 .include spice/piaz_analog.spice
+.include benches/include/logic_load.inc
 
 .param vdd=1.8
 .param vth=0.13
@@ -16,47 +17,80 @@ PIAZ threshold shift with 5 nA of sensor leakage
 .param leak=0
 
 * Sensor
-xsensor IN piaz_sensor qe={qe} tq={600n-tpk} ileak={leak}
+xsensor IN piaz_sensor qe={qe} tq={taz-0.3n+225n+nsettle*25n-tpk} ileak={leak}
 
 * Channel without logic
 xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BUSY_CLR DISC STROBE BUSY VDD VSS piaz_analog
-cdisc DISC 0 5f
 
 .control
 set num_threads=1
 save v(disc) v(vdd)
 
-* Bisect between 200 and 4000 e-, without and with leakage
+* Keep the loop state in variables, because each run starts a new plot
+let from_time = tstrobe + 5n
+set from = "$&from_time"
+let until_time = tedge + 50n
+set until = "$&until_time"
+set index = 0
+
+* Bracket between 0 and 4000 e-, then bisect in 7 steps, without and with leakage
 foreach current 0 5n
   alterparam leak = $current
-  set low = 200
-  set high = 4000
-  set step = 0
-  while $step < 7
-    let middle = ($low + $high) / 2
-    set middle = "$&middle"
-    alterparam qe = $middle
-    reset
-    tran 0.1n 800n
-    meas tran disc_bisect max v(disc) from=480n to=800n
-    if disc_bisect gt v(vdd)[0] / 2
-      set high = $middle
-    else
-      set low = $middle
+  alterparam qe = 0
+  reset
+  tran 0.1n $until
+  meas tran disc_end max v(disc) from=$from to=$until
+  let below = disc_end lt v(vdd)[0] / 2
+  set below = "$&below"
+  alterparam qe = 4000
+  reset
+  tran 0.1n $until
+  meas tran disc_end max v(disc) from=$from to=$until
+  let above = disc_end gt v(vdd)[0] / 2
+  set above = "$&above"
+  set low = -1
+  set high = -1
+  if $below = 1
+    if $above = 1
+      set low = 0
+      set high = 4000
+      set step = 0
+      while $step < 7
+        let middle = ($low + $high) / 2
+        set middle = "$&middle"
+        alterparam qe = $middle
+        reset
+        tran 0.1n $until
+        meas tran disc_bisect max v(disc) from=$from to=$until
+        if disc_bisect gt v(vdd)[0] / 2
+          set high = $middle
+        else
+          set low = $middle
+        end
+        let step = $step + 1
+        set step = "$&step"
+      end
     end
-    let step = $step + 1
-    set step = "$&step"
   end
-  let found = ($low + $high) / 2
-  if $current = 0
-    set clean = "$&found"
-  else
-    set leaky = "$&found"
+  if $low < 0
+    echo "threshold with $current leakage not bracketed between 0 and 4000 e-"
+  end
+  let middle = ($low + $high) / 2
+  set found_$index = "$&middle"
+  let index = $index + 1
+  set index = "$&index"
+end
+
+* Print the shift only when both thresholds were found
+if $found_0 ge 0
+  if $found_1 ge 0
+    let clean = $found_0
+    let leaky = $found_1
+    let shift = abs(leaky - clean)
+    echo "threshold_e = $&clean"
+    echo "threshold_leak_e = $&leaky"
+    echo "shift_e = $&shift"
   end
 end
-let shift = abs($leaky - $clean)
-echo "threshold_e = $clean"
-echo "threshold_leak_e = $leaky"
-echo "shift_e = $&shift"
 .endc
 .end

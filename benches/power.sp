@@ -1,6 +1,7 @@
-PIAZ supply power, slow range, 40 MHz strobe, no hits
+PIAZ supply power, 40 MHz strobe, no hits
 * The whole channel with its logic runs its baseline phase through the sequencer, then strobes
-* with no charge. Power is averaged over 20 clock cycles after the sequence is done.
+* with no charge. Power is averaged over 20 clock cycles after the sequence is done. The slow range
+* is the row; the fast range, whose CSA and preamplifier take more current, is printed beside it.
 .include benches/include/sensor.inc
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
@@ -24,9 +25,17 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 AZ RANGE HIT COUNT5 COUNT4 COUNT3 COU
 .control
 set num_threads=1
 save i(vdd) v(vdd)
+
+* Run the slow range, then the fast range
 tran 0.25n 1100n
 meas tran supply_current avg i(vdd) from=600n to=1100n
 let supply_uw = -supply_current * v(vdd)[0] * 1e6
 echo "supply_uw = $&supply_uw"
+alterparam range = 1
+reset
+tran 0.25n 1100n
+meas tran supply_current avg i(vdd) from=600n to=1100n
+let supply_fast_uw = -supply_current * v(vdd)[0] * 1e6
+echo "supply_fast_uw = $&supply_fast_uw"
 .endc
 .end

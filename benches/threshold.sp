@@ -1,11 +1,13 @@
 PIAZ threshold with the pin held at its typical setting
-* Slow range. The sensor pulse arrives tpk before the CLK40 edge at 600 ns, so that the latch
-* input peaks at that strobe. The baseline phase runs first, from the bench.
+* Slow range. The sensor pulse arrives tpk before the CLK40 edge tedge, so that the latch input
+* peaks at that strobe. The baseline phase runs first, from the bench. A hit is DISC set at any
+* strobe after strobing starts.
 .include benches/include/sensor.inc
 .include benches/include/phases.inc
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
 .include spice/piaz_analog.spice
+.include benches/include/logic_load.inc
 
 .param vdd=1.8
 .param vth=0.13
@@ -15,52 +17,84 @@ PIAZ threshold with the pin held at its typical setting
 .param th_on=1
 
 * Sensor
-xsensor IN piaz_sensor qe={qe} tq={600n-tpk} ileak=0
+xsensor IN piaz_sensor qe={qe} tq={taz-0.3n+225n+nsettle*25n-tpk} ileak=0
 
 * Channel without logic
 xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BUSY_CLR DISC STROBE BUSY VDD VSS piaz_analog
-cdisc DISC 0 5f
 
 .control
 set num_threads=1
 save v(disc) v(vdd)
 
-* Check the two rows: a hit is DISC set at any strobe after strobing starts
-alterparam qe=2000
-reset
-tran 0.1n 800n
-meas tran disc_2000 max v(disc) from=480n to=800n
-let hit_2000 = disc_2000 gt v(vdd)[0] / 2
-set hit_2000 = "$&hit_2000"
-alterparam qe=1000
-reset
-tran 0.1n 800n
-meas tran disc_1000 max v(disc) from=480n to=800n
-let hit_1000 = disc_1000 gt v(vdd)[0] / 2
-set hit_1000 = "$&hit_1000"
+* Keep the loop state in variables, because each run starts a new plot
+let from_time = tstrobe + 5n
+set from = "$&from_time"
+let until_time = tedge + 50n
+set until = "$&until_time"
 
-* Bisect the threshold between 200 and 4000 e-
-set low = 200
-set high = 4000
-set step = 0
-while $step < 7
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alterparam qe = $middle
-  reset
-  tran 0.1n 800n
-  meas tran disc_bisect max v(disc) from=480n to=800n
-  if disc_bisect gt v(vdd)[0] / 2
-    set high = $middle
-  else
-    set low = $middle
-  end
-  let step = $step + 1
-  set step = "$&step"
-end
-let threshold = ($low + $high) / 2
+* Check the two rows
+alterparam qe = 2000
+reset
+tran 0.1n $until
+meas tran disc_2000 max v(disc) from=$from to=$until
+let hit = disc_2000 gt v(vdd)[0] / 2
+set hit_2000 = "$&hit"
+alterparam qe = 1000
+reset
+tran 0.1n $until
+meas tran disc_1000 max v(disc) from=$from to=$until
+let hit = disc_1000 gt v(vdd)[0] / 2
+set hit_1000 = "$&hit"
 echo "hit_2000e = $hit_2000"
 echo "hit_1000e = $hit_1000"
-echo "threshold_e = $&threshold"
+
+* Bracket the threshold: the two rows give it when they differ, else try 0 or 4000 e-
+set low = 1000
+set high = 2000
+set bracketed = 1
+if $hit_1000 = 1
+  set low = 0
+  set high = 1000
+  alterparam qe = 0
+  reset
+  tran 0.1n $until
+  meas tran disc_end max v(disc) from=$from to=$until
+  let below = disc_end lt v(vdd)[0] / 2
+  set bracketed = "$&below"
+end
+if $hit_2000 = 0
+  set low = 2000
+  set high = 4000
+  alterparam qe = 4000
+  reset
+  tran 0.1n $until
+  meas tran disc_end max v(disc) from=$from to=$until
+  let above = disc_end gt v(vdd)[0] / 2
+  set bracketed = "$&above"
+end
+
+* Bisect to about 30 e-; print no threshold when the ends do not bracket it
+if $bracketed = 1
+  set step = 0
+  while $step < 5
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    alterparam qe = $middle
+    reset
+    tran 0.1n $until
+    meas tran disc_bisect max v(disc) from=$from to=$until
+    if disc_bisect gt v(vdd)[0] / 2
+      set high = $middle
+    else
+      set low = $middle
+    end
+    let step = $step + 1
+    set step = "$&step"
+  end
+  let threshold = ($low + $high) / 2
+  echo "threshold_e = $&threshold"
+else
+  echo "threshold not bracketed between $low and $high e-"
+end
 .endc
 .end

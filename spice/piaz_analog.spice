@@ -18,4 +18,9 @@ cw_vbn VBN VSS 3f
 cw_vcn VCN VSS 3f
 cw_vbk VBK VSS 3f
 cw_vref VREF VSS 3f
+
+* Estimated wires from the drawn core to the logic
+cw_strobe STROBE VSS 6f
+cw_disc DISC VSS 3f
+cw_busy BUSY VSS 3f
 .ends piaz_analog

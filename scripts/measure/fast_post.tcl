@@ -7,12 +7,21 @@ source [file join [file dirname [file normalize [info script]]] edges.tcl]
 # Find the runs the deck wrote
 set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}]
 set level [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) / 2.0 : 0.9}]
-# Strobing starts at 475 ns in the deck; the latch holds its power-up state before that
-set strobing 470e-9
 set runs [lsort -dictionary [glob -nocomplain -directory $folder fast_run_*]]
-if {[llength $runs] != 5} {
-    puts stderr "fast: expected 5 runs in $folder, found [llength $runs]"
+if {[llength $runs] != 8} {
+    puts stderr "fast: expected 8 runs in $folder, found [llength $runs]"
     exit 1
+}
+
+# Start where STROBE_EN rises; the latch holds its power-up state before that
+proc strobing_start {run} {
+    set data [::wrdata::read $run]
+    lassign [::wrdata::vector $data 4] times values
+    set rises [::edges::times_of [::edges::crossings $times $values $::level] rise]
+    if {[llength $rises] == 0} {
+        error "STROBE_EN never rises in $run"
+    }
+    return [lindex $rises 0]
 }
 
 # Measure each run: ToT while DISC is high, frequency and count from STROBE
@@ -21,6 +30,7 @@ set frequencies {}
 set counts {}
 foreach run $runs {
     if {[catch {
+        set strobing [strobing_start $run]
         set disc_only [::edges::measure $run $level 2 "" $strobing]
         set with_strobe [::edges::measure $run $level 2 1 $strobing]
     } message]} {
