@@ -1,9 +1,10 @@
 PIAZ late hit just before a baseline phase
 * A 20 ke- charge arrives 50 ns before AZ rises, and AZ falls 2 us after the charge, the earliest
 * the baseline rule allows. The baseline that CAC stores when AZ_IN opens must equal the one that
-* follows. The drift of CSA_OUT from that opening to the end of the run is taken to the input
-* through the CSA peak per electron of the late hit itself, and no decision may fire in the quiet
-* window after strobing restarts. Both ranges run; the figures are the worse of the two.
+* follows. The drift of CSA_OUT from just before that opening to the end of the run is taken to
+* the input through the CSA peak per electron of the late hit itself, and no decision may fire in
+* the quiet window after strobing restarts (DISC still holds the decision made before AZ rose until
+* the first strobe). Both ranges run; the figures are the worse of the two.
 .include benches/include/sensor.inc
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
@@ -20,6 +21,7 @@ PIAZ late hit just before a baseline phase
 * strobes nsettle cycles later
 .param tq=350n taz=2400.3n
 .csparam topen={taz}
+.csparam half={vdd/2}
 .csparam tquiet={taz+130n+nsettle*25n}
 .csparam tend={taz+330n+nsettle*25n}
 vazin azin_s 0 pwl(0 {vdd} 100.3n {vdd} 100.8n 0 400n 0 400.5n {vdd} {taz} {vdd} {taz+0.5n} 0)
@@ -41,11 +43,13 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BU
 
 .control
 set num_threads=1
-save v(xdut.csa_out) v(disc) v(vdd)
-let open_time = topen + 1n
+save v(xdut.csa_out) v(disc) v(strobe) v(vdd)
+let open_time = topen - 2n
 set open = "$&open_time"
 let quiet_time = tquiet
 set quiet = "$&quiet_time"
+let level_value = half
+set level = "$&level_value"
 let end_time = tend
 set end = "$&end_time"
 set fired = 0
@@ -59,7 +63,9 @@ foreach mode 0 1
   meas tran csa_peak max v(xdut.csa_out) from=350n to=400n
   meas tran csa_open find v(xdut.csa_out) at=$open
   meas tran csa_end find v(xdut.csa_out) at=$end
-  meas tran disc_quiet max v(disc) from=$quiet to=$end
+  meas tran first_strobe when v(strobe)=$level rise=1 td=$quiet
+  let decided = first_strobe + 2n
+  meas tran disc_quiet max v(disc) from=$&decided to=$end
   let per_e = (csa_peak - csa_base) / 20000
   let shift = abs(csa_end - csa_open) / per_e
   set shift_$mode = "$&shift"

@@ -3,7 +3,7 @@ PIAZ range change followed by a baseline phase one orbit later
 * One orbit later (90.1 us) the clock starts, AZ falls and the sequence runs from the bench, then
 * the channel strobes with no charge for 200 ns before a 2000 e- hit. The drift of CSA_OUT after
 * AZ_IN opens is taken to the input through the CSA peak per electron of that hit, and any decision
-* in the quiet window is a false hit. Both directions run with 0 and 5 nA of sensor leakage; the
+* in the quiet window, from the first strobe on, is a false hit. Both directions run with 0 and 5 nA of sensor leakage; the
 * figures are the worst of the four runs.
 .include benches/include/sensor.inc
 .include spice/piaz_analog.spice
@@ -35,6 +35,7 @@ rrange range_s RANGE 1k
 * Baseline phase ends at 90.1 us
 .param taz=90100.3n
 .csparam topen={taz}
+.csparam half={vdd/2}
 .csparam tquiet={taz+130n+nsettle*25n}
 .csparam thit={taz+330n+nsettle*25n}
 .csparam tend={taz+450n+nsettle*25n}
@@ -56,11 +57,13 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BU
 
 .control
 set num_threads=1
-save v(xdut.csa_out) v(disc) v(vdd)
-let open_time = topen + 1n
+save v(xdut.csa_out) v(disc) v(strobe) v(vdd)
+let open_time = topen - 2n
 set open = "$&open_time"
 let quiet_time = tquiet
 set quiet = "$&quiet_time"
+let level_value = half
+set level = "$&level_value"
 let hit_time = thit - 60n
 set hit = "$&hit_time"
 let end_time = tend
@@ -79,7 +82,9 @@ foreach start 0 1
     meas tran csa_open find v(xdut.csa_out) at=$open
     meas tran csa_quiet find v(xdut.csa_out) at=$hit
     meas tran csa_peak max v(xdut.csa_out) from=$hit to=$end
-    meas tran disc_quiet max v(disc) from=$quiet to=$hit
+    meas tran first_strobe when v(strobe)=$level rise=1 td=$quiet
+    let decided = first_strobe + 2n
+    meas tran disc_quiet max v(disc) from=$&decided to=$hit
     let per_e = (csa_peak - csa_quiet) / 2000
     let drift = abs(csa_quiet - csa_open) / per_e
     if drift gt $worst
