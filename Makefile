@@ -46,9 +46,9 @@ pending:
 crossings: build
 	tclsh scripts/crossings.tcl
 
-# Hold of the stored threshold over a whole orbit at the fast corner, not extrapolated (outside CI)
+# Hold of the stored threshold over a whole orbit at the fast corner with a 2 ns step (outside CI)
 orbit: build
-	signoff sim signoff/piaz.toml hold --corner ff --at orbit=1 --out build/orbit
+	signoff sim signoff/piaz.toml hold --corner ff --at step=2n --out build/orbit
 	@grep -h -E '^(droop_e|latch_drift_mv|input_drift_mv|cf_mid_drift_mv) = ' build/orbit/spec/hold/*/run.log
 
 clean:

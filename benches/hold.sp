@@ -1,9 +1,10 @@
 PIAZ hold of the stored baseline and threshold with the clock stopped
 * After the baseline phase and the threshold step, CLK40 stops and strobing never starts, so only
 * leakage into the floating nodes (CAC inputs, Caz outputs, CF_MID) moves them. The drift of the
-* latch input between 1.25 and 2.5 us is extrapolated linearly to one orbit of 89.1 us and taken to
-* the input through the signal per electron at the latch input, measured in a second run. With
-* orbit=1 the first run lasts the whole orbit and nothing is extrapolated.
+* latch input over one orbit of 89.1 us, from 5 us on, is taken to the input through the signal
+* per electron at the latch input, measured in a second run. The first microseconds are left out,
+* because the latch's floating tail node is still settling and pulls the inputs through their gate
+* capacitance. The quiet circuit allows a 20 ns step; make orbit reruns it with a 2 ns step.
 .include benches/include/sensor.inc
 .include benches/include/supplies.inc
 .include spice/piaz_analog.spice
@@ -14,8 +15,9 @@ PIAZ hold of the stored baseline and threshold with the clock stopped
 .param range=0
 .param qe=0
 .param th_on=1
-.param orbit=0
-.csparam tlate={orbit > 0.5 ? 90.35u : 2.5u}
+.param step=20n
+.csparam tlate=94.1u
+.csparam tstep={step}
 
 * Clock stopped
 vclk CLK40 0 0
@@ -44,19 +46,22 @@ save v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp.a) v(xdut.xdisc.
 * Drift of the stored threshold and of each floating node
 let late_time = tlate
 set late = "$&late_time"
-tran 1n $late 0 5n
+let stop_time = tlate + 10n
+set stop = "$&stop_time"
+let step_time = tstep
+set step = "$&step_time"
+tran 1n $stop 0 $step
 let latch_diff = v(xdut.xdisc.latp) - v(xdut.xdisc.latn)
 let input_diff = v(xdut.xdisc.xpreamp.a) - v(xdut.xdisc.xpreamp.b)
-meas tran latch_early find latch_diff at=1.25u
+meas tran latch_early find latch_diff at=5u
 meas tran latch_late find latch_diff at=$late
-meas tran input_early find input_diff at=1.25u
+meas tran input_early find input_diff at=5u
 meas tran input_late find input_diff at=$late
-meas tran mid_early find v(xdut.xcsa.cf_mid) at=1.25u
+meas tran mid_early find v(xdut.xcsa.cf_mid) at=5u
 meas tran mid_late find v(xdut.xcsa.cf_mid) at=$late
-let orbit = 89.1u / ($late - 1.25u)
-let latch_orbit = (latch_late - latch_early) * orbit
-let input_orbit = (input_late - input_early) * orbit
-let mid_orbit = (mid_late - mid_early) * orbit
+let latch_orbit = latch_late - latch_early
+let input_orbit = input_late - input_early
+let mid_orbit = mid_late - mid_early
 set latch_orbit = "$&latch_orbit"
 
 let input_orbit_mv = input_orbit * 1e3
@@ -68,7 +73,7 @@ echo "cf_mid_drift_mv = $&mid_orbit_mv"
 alterparam th_on = 0
 alterparam qe = 2000
 reset
-tran 1n 2.5u 0 1n
+tran 1n 2.51u 0 1n
 let latch_diff = v(xdut.xdisc.latp) - v(xdut.xdisc.latn)
 meas tran latch_base find latch_diff at=1.49u
 meas tran latch_peak max latch_diff from=1.5u to=1.8u
