@@ -2,12 +2,16 @@ PIAZ fast range, 10 ke- with the charge arrival swept over one loop period
 * The latch runs as its own oscillator. The first run measures the loop period at this corner, and
 * seven more move the arrival in steps of an eighth of it. Each run writes STROBE, DISC, BUSY and
 * STROBE_EN around the hit, and the post script takes ToT, loop frequency and count from the edges,
-* keeping the worst run.
+* keeping the worst run. The schematic netlists of the undrawn blocks are included for the
+* configuration of the drawn core, which lists piaz_disc alone.
 .include benches/include/sensor.inc
 .include benches/include/phases.inc
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
 .include spice/piaz_analog.spice
+.include build/xschem/piaz_bias.spice
+.include build/xschem/piaz_csa.spice
+.include build/xschem/piaz_inj.spice
 .include benches/include/logic_load.inc
 
 .param vdd=1.8

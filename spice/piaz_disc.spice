@@ -4,15 +4,7 @@
 .include ../build/xschem/piaz_osc.spice
 
 .subckt piaz_disc CSA_OUT VTH VCM IPRE IOSC AZ_IN AZ_LAT TH_EN STROBE_EN BUSY_CLR CLK40 RANGE DISC STROBE BUSY VDD VSS
-xpreamp CSA_OUT VTH VCM IPRE AZ_IN AZ_LAT TH_EN LATP LATN VDD VSS piaz_preamp
+xpreamp CSA_OUT VTH VCM IPRE AZ_IN AZ_LAT TH_EN RANGE LATP LATN VDD VSS piaz_preamp
 xlatch LATP LATN STROBE DISC DEC VDD VSS piaz_latch
 xosc CLK40 STROBE_EN BUSY_CLR RANGE DISC DEC IOSC STROBE BUSY VDD VSS piaz_osc
-
-* estimated wire loads until layout
-cw_latp LATP VSS 2f
-cw_latn LATN VSS 2f
-cw_dec DEC VSS 2f
-cw_disc DISC VSS 2f
-cw_busy BUSY VSS 2f
-cw_strobe STROBE VSS 17f
 .ends piaz_disc

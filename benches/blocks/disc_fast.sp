@@ -2,6 +2,7 @@ Discriminator core, fast range, 10 ke-
 * Run from benches/blocks: ngspice -b disc_fast.sp
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../spice/piaz_disc.spice
 .temp 27
 .param vdd=1.8

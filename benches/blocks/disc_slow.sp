@@ -2,6 +2,7 @@ Discriminator core, slow range, threshold and idle strobing
 * Run from benches/blocks: ngspice -b disc_slow.sp
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../spice/piaz_disc.spice
 .temp 27
 .param vdd=1.8

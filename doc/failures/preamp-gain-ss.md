@@ -8,3 +8,6 @@ At ss the input pair needs about 0.65 V of gate-source voltage at 0.75 uA, so wi
 
 ## Fix
 The input pair is nfet_01v8_lvt, and the tail mirror is W/L 2/2, so the tail stays in saturation. The cross-coupled load is 0.46 um against 0.56 um of diode load (ratio 0.82), which gives a gain of 11 at ss, 16 at tt and 17 at ff with no hysteresis in a slow up and down ramp.
+
+## Later
+The 0.82 ratio made the gain follow mismatch and slowed the output, so the loads were changed to a ratio of 0.5 with long-channel units. The gain is now about 10 at tt and ss (see the note on the preamplifier's cross-coupled ratio).
