@@ -37,7 +37,9 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 AZ RANGE HIT COUNT5 COUNT4 COUNT3 COU
 .control
 set num_threads=1
 save v(clk40) v(az) v(strobe) v(disc) v(hit) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
-tran 0.25n 3450n
+* Step at most 0.1 ns: near the end of a large hit the STROBE low phase is under 1 ns, and the
+* counter's gated clock is then about 0.5 ns wide
+tran 0.1n 3450n
 wrdata channel.dat v(clk40) v(az) v(strobe) v(disc) v(hit) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .endc
 .end

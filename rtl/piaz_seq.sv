@@ -10,10 +10,19 @@ module piaz_seq (
   output logic RST_N
 );
 
+  // CLK40 cycles from TH_EN rising to STROBE_EN rising, 1 to 8. The threshold step must have
+  // settled at the latch input before the first strobe.
+  localparam int SETTLE_CYCLES = 4;
+
+  // Step numbers after AZ_IN opens
+  localparam logic [3:0] LAT_STEP = 4'd3;
+  localparam logic [3:0] TH_STEP  = 4'd4;
+  localparam logic [3:0] RUN_STEP = TH_STEP + 4'(SETTLE_CYCLES);
+
   logic       seq_clk;
   logic       az_meta;
   logic       az_sync;
-  logic [2:0] step;
+  logic [3:0] step;
   logic       run;
 
   // Stop the clock once strobing runs. AZ clears run asynchronously, which
@@ -25,18 +34,18 @@ module piaz_seq (
     if (AZ) begin
       az_meta <= 1'b1;
       az_sync <= 1'b1;
-      step    <= 3'd0;
+      step    <= 4'd0;
       AZ_LAT  <= 1'b1;
       TH_EN   <= 1'b0;
       run     <= 1'b0;
     end else begin
       az_meta <= 1'b0;
       az_sync <= az_meta;
-      if (!az_sync && step != 3'd7)
-        step <= step + 3'd1;
-      AZ_LAT  <= step < 3'd3;
-      TH_EN   <= step >= 3'd4;
-      run     <= step >= 3'd6;
+      if (!az_sync && step != RUN_STEP)
+        step <= step + 4'd1;
+      AZ_LAT  <= step < LAT_STEP;
+      TH_EN   <= step >= TH_STEP;
+      run     <= step >= RUN_STEP;
     end
   end
 

@@ -16,6 +16,9 @@ hierarchy -check -top $top
 # The low-power isolation cells are left out because they need a switched supply.
 set avoid {-dont_use *lpflow* -dont_use *probe*}
 synth -top $top -flatten
+
+# Refuse inferred latches: every clock gate is the kit's integrated clock gate
+select -assert-none {t:$_DLATCH*}
 dfflibmap -liberty $liberty {*}$avoid
 opt
 abc -liberty $liberty {*}$avoid

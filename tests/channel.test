@@ -5,141 +5,155 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file join $root scripts measure channel.tcl]
-set vectors {clk40 az strobe disc hit count5 count4 count3 count2 count1 count0}
+set cases [file join $root tests cases]
 set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] piaz-channel-test-[pid]]
 file mkdir $scratch
 
-# Write a wrdata file of digital vectors, each given as its level at time 0 and the times at
-# which it toggles. Edges are 0.2 ns ramps, so a crossing at 0.9 V lies 0.1 ns after the toggle.
-proc write_run {path waves} {
-    set times {0.0 3.2e-6}
-    dict for {name wave} $waves {
-        foreach toggle [lrange $wave 1 end] {
-            lappend times $toggle [expr {$toggle + 0.2e-9}]
-        }
-    }
-    set times [lsort -real -unique $times]
-    set handle [open $path w]
-    foreach time $times {
-        set row {}
-        foreach name $::vectors {
-            set wave [dict get $waves $name]
-            set level [lindex $wave 0]
-            set value [expr {$level * 1.8}]
-            foreach toggle [lrange $wave 1 end] {
-                if {$time >= $toggle + 0.2e-9} {
-                    set level [expr {1 - $level}]
-                    set value [expr {$level * 1.8}]
-                } elseif {$time > $toggle} {
-                    set share [expr {($time - $toggle) / 0.2e-9}]
-                    set value [expr {1.8 * ($level ? 1 - $share : $share)}]
-                    break
-                } else {
-                    break
-                }
-            }
-            lappend row [format %.6e $time] [format %.6e $value]
-        }
-        puts $handle [join $row " "]
-    }
-    close $handle
-}
-
-# Clock edges every 25 ns
-proc clock_toggles {} {
-    set toggles {}
-    for {set edge 0} {$edge < 128} {incr edge} {
-        lappend toggles [expr {$edge * 25e-9}] [expr {$edge * 25e-9 + 12.5e-9}]
-    }
-    return $toggles
-}
-
-# A run with two baseline phases and a hit of the given decisions after each
-proc hit_run {decisions count {hit_shift 0.0} {quiet_decision 0}} {
-    set strobes [lrange [clock_toggles] 22 end]
-    set waves [dict create clk40 [list 0 {*}[clock_toggles]] az {1 0.301e-6 1.05e-6 1.363e-6} strobe [list 0 {*}$strobes]]
-    set disc_toggles {}
-    if {$quiet_decision} {
-        lappend disc_toggles 0.6001e-6 0.625e-6
-    }
-    set hit_toggles {}
-    set count_toggles {}
-    foreach start {0.75e-6 1.8e-6} {
-        set stop [expr {$start + $decisions * 25e-9}]
-        lappend disc_toggles [expr {$start + 0.3e-9}] [expr {$stop + 0.3e-9}]
-        lappend hit_toggles [expr {$start + 25e-9 + 0.4e-9 + $hit_shift}] [expr {$stop + 25e-9 + 0.4e-9}]
-    }
-    dict set waves disc [list 0 {*}$disc_toggles]
-    dict set waves hit [list 0 {*}$hit_toggles]
-
-    # COUNT loads where HIT falls and clears in each baseline phase
-    set fall_one [lindex $hit_toggles 1]
-    set fall_two [lindex $hit_toggles 3]
-    foreach bit {5 4 3 2 1 0} {
-        set toggles {}
-        if {($count >> $bit) & 1} {
-            lappend toggles $fall_one 1.06e-6 $fall_two
-        }
-        dict set waves count$bit [list 0 {*}$toggles]
-    }
-    return $waves
-}
-
-# Run the script on a folder and return {exit_code output}
-proc run_channel {folder} {
-    set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.8 [info nameofexecutable] $::script 2>@1} output]
+# Run the post on a deck of tests/cases against a run folder and return {exit_code output}
+proc run_channel {deck folder} {
+    set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.8 [info nameofexecutable] $::script \
+        [file join $::cases $deck] 2>@1} output]
     return [list $code $output]
 }
 
 proc figures {output} {
-    return [lsearch -all -inline -regexp [split $output "\n"] {^(function_ok|count_slow|count_fast) = }]
+    return [lsearch -all -inline -regexp [split $output "\n"] {^(function_ok|count) = }]
 }
 
-proc case_folder {name slow fast} {
+# Copy the known-answer run into a fresh folder as channel.dat, optionally rewritten line by line
+proc run_folder {name {rewrite {}}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
-    write_run [file join $folder channel_slow.dat] $slow
-    write_run [file join $folder channel_fast.dat] $fast
+    set handle [open [file join $::cases channel_run.dat] r]
+    set lines [split [string trimright [read $handle] "\n"] "\n"]
+    close $handle
+    if {$rewrite ne ""} {
+        set lines [apply $rewrite $lines]
+    }
+    set handle [open [file join $folder channel.dat] w]
+    puts $handle [join $lines "\n"]
+    close $handle
     return $folder
 }
 
+set good [run_folder good]
+
 # Known answers
-test channel-1.1 {a working channel passes with its counts} -body {
-    set result [run_channel [case_folder good [hit_run 10 10] [hit_run 9 9]]]
+test channel-1.1 {a working channel passes with the count of its first hit} -body {
+    set result [run_channel channel_good.sp $good]
     list [lindex $result 0] [figures [lindex $result 1]]
-} -result {0 {{function_ok = 1} {count_slow = 10} {count_fast = 9}}}
+} -result {0 {{function_ok = 1} {count = 10}}}
 
-test channel-1.2 {a count one short fails} -body {
-    figures [lindex [run_channel [case_folder short [hit_run 10 9] [hit_run 9 9]]] 1]
-} -result {{function_ok = 0} {count_slow = 9} {count_fast = 9}}
+test channel-1.2 {windows listed latest first still give the earliest hit's count} -body {
+    figures [lindex [run_channel channel_order_first.sp $good] 1]
+} -result {{function_ok = 1} {count = 10}}
 
-test channel-1.3 {the same miss in the other range fails too} -body {
-    figures [lindex [run_channel [case_folder short_fast [hit_run 10 10] [hit_run 9 8]]] 1]
-} -result {{function_ok = 0} {count_slow = 10} {count_fast = 8}}
+test channel-1.3 {windows listed earliest first give the earliest hit's count} -body {
+    figures [lindex [run_channel channel_order_second.sp $good] 1]
+} -result {{function_ok = 1} {count = 4}}
 
-test channel-1.4 {HIT that rises 5 ns after a clock edge fails} -body {
-    figures [lindex [run_channel [case_folder late [hit_run 10 10 5e-9] [hit_run 9 9]]] 1]
-} -result {{function_ok = 0} {count_slow = 10} {count_fast = 9}}
+test channel-1.4 {a hit of one decision passes} -body {
+    figures [lindex [run_channel channel_small.sp $good] 1]
+} -result {{function_ok = 1} {count = 1}}
 
-test channel-1.5 {a decision in the quiet window fails} -body {
-    figures [lindex [run_channel [case_folder quiet [hit_run 10 10 0.0 1] [hit_run 9 9]]] 1]
-} -result {{function_ok = 0} {count_slow = 10} {count_fast = 9}}
+test channel-1.5 {a count one short fails} -body {
+    figures [lindex [run_channel channel_short.sp $good] 1]
+} -result {{function_ok = 0} {count = 4}}
 
-# Broken inputs
-test channel-2.1 {a missing run fails} -body {
-    set folder [file join $::scratch missing]
+test channel-1.6 {HIT that rises 5 ns after a clock edge fails} -body {
+    figures [lindex [run_channel channel_late.sp $good] 1]
+} -result {{function_ok = 0} {count = 10}}
+
+test channel-1.7 {a decision in a quiet window fails} -body {
+    figures [lindex [run_channel channel_stray.sp $good] 1]
+} -result {{function_ok = 0} {count = 10}}
+
+test channel-1.8 {a hit window with no decision fails} -body {
+    figures [lindex [run_channel channel_no_decision.sp $good] 1]
+} -result {{function_ok = 0} {count = 10}}
+
+test channel-1.9 {every window is printed with its verdict} -body {
+    set lines [split [lindex [run_channel channel_no_decision.sp $good] 1] "\n"]
+    list [llength [lsearch -all -regexp $lines {^hit 500-850 ns: .*: ok$}]] \
+         [llength [lsearch -all -regexp $lines {^hit 2050-2300 ns: decisions 0, .*: FAIL$}]]
+} -result {1 1}
+
+# Broken decks
+foreach {number deck what} {
+    2.1 channel_no_window.sp   {a deck with no window line}
+    2.2 channel_bad_window.sp  {a window line without its end}
+    2.3 channel_bad_kind.sp    {an unknown window kind}
+    2.4 channel_bad_time.sp    {a window time with a SPICE suffix}
+    2.5 channel_overlap.sp     {overlapping windows}
+    2.6 channel_quiet_only.sp  {a deck with no hit window}
+    2.7 channel_beyond.sp      {a window past the end of the run}
+    2.8 channel_missing.sp     {a missing deck}
+} {
+    test channel-$number "$what fails with no figures" -body {
+        set result [run_channel $deck $good]
+        list [lindex $result 0] [figures [lindex $result 1]]
+    } -result {1 {}}
+}
+
+test channel-2.9 {a deck given twice fails} -body {
+    catch {exec env SIGNOFF_DIR=$good [info nameofexecutable] $script \
+        [file join $cases channel_good.sp] [file join $cases channel_good.sp] 2>@1}
+} -result 1
+
+# Broken runs
+test channel-3.1 {a missing run fails with no figures} -body {
+    set folder [file join $scratch missing]
     file mkdir $folder
-    write_run [file join $folder channel_slow.dat] [hit_run 10 10]
-    lindex [run_channel $folder] 0
-} -result 1
+    set result [run_channel channel_good.sp $folder]
+    list [lindex $result 0] [figures [lindex $result 1]]
+} -result {1 {}}
 
-test channel-2.2 {a garbled run fails} -body {
-    set folder [case_folder garbled [hit_run 10 10] [hit_run 9 9]]
-    set handle [open [file join $folder channel_fast.dat] a]
-    puts $handle "1.0e-6 0.0 1.0e-6 oops"
-    close $handle
-    lindex [run_channel $folder] 0
-} -result 1
+test channel-3.2 {a garbled field fails with no figures} -body {
+    set folder [run_folder garbled {{lines} {
+        lset lines 200 [regsub {1\.800000e\+00} [lindex $lines 200] oops]
+        return $lines
+    }}]
+    set result [run_channel channel_good.sp $folder]
+    list [lindex $result 0] [figures [lindex $result 1]]
+} -result {1 {}}
+
+test channel-3.3 {a run cut inside a line fails with no figures} -body {
+    set folder [run_folder truncated {{lines} {
+        set last [lindex $lines end]
+        lset lines end [string range $last 0 [expr {[string length $last] / 2}]]
+        return $lines
+    }}]
+    set result [run_channel channel_good.sp $folder]
+    list [lindex $result 0] [figures [lindex $result 1]]
+} -result {1 {}}
+
+test channel-3.4 {a run that ends early fails with no figures} -body {
+    set folder [run_folder early {{lines} {
+        return [lrange $lines 0 200]
+    }}]
+    set result [run_channel channel_good.sp $folder]
+    list [lindex $result 0] [figures [lindex $result 1]]
+} -result {1 {}}
+
+test channel-3.5 {a run with a vector missing fails with no figures} -body {
+    set folder [run_folder narrow {{lines} {
+        set narrow {}
+        foreach line $lines {
+            lappend narrow [join [lrange [regexp -all -inline {\S+} $line] 0 end-2]]
+        }
+        return $narrow
+    }}]
+    set result [run_channel channel_good.sp $folder]
+    list [lindex $result 0] [figures [lindex $result 1]]
+} -result {1 {}}
+
+test channel-3.6 {an empty run fails with no figures} -body {
+    set folder [run_folder empty {{lines} {
+        return {}
+    }}]
+    set result [run_channel channel_good.sp $folder]
+    list [lindex $result 0] [figures [lindex $result 1]]
+} -result {1 {}}
 
 file delete -force $scratch
 cleanupTests

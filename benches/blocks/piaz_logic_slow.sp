@@ -1,4 +1,4 @@
-piaz logic, slow range: sequence, idle supply power and two counted hits
+piaz logic, slow range: sequence, idle supply power, a stale decision and two counted hits
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../build/logic/piaz_seq.spice
@@ -19,8 +19,10 @@ Raz az_src az 1k
 Bstrobe strobe_src 0 V = v(strobe_en) > 0.9 ? v(clk_src) : 0
 Rstrobe strobe_src strobe 1k
 
-* DISC above for 8 strobes (1710 to 1885 ns), then for 3 strobes (2010 to 2060 ns)
-Vdisc disc_src 0 PWL(0 0 1710.6n 0 1711n 1.8 1910.6n 1.8 1911n 0 2010.6n 0 2011n 1.8 2085.6n 1.8 2086n 0)
+* DISC holds a stale above decision through the baseline phase until the first strobe after the
+* release at 535 ns, then is above for 8 strobes (1710 to 1885 ns) and for 3 strobes (2010 to 2060 ns)
+Vdisc disc_src 0 PWL(0 0 100n 0 100.4n 1.8 540.6n 1.8 541n 0
++ 1710.6n 0 1711n 1.8 1910.6n 1.8 1911n 0 2010.6n 0 2011n 1.8 2085.6n 1.8 2086n 0)
 Rdisc disc_src disc 1k
 
 Xseq clk az az_in az_lat th_en strobe_en rst_n vdd 0 piaz_seq
@@ -79,5 +81,9 @@ echo count_slow_8 = $&count_first
 echo count_slow_3 = $&count_second
 meas tran busy_clr_max max v(busy_clr) from=600n to=2200n
 echo busy_clr_max = $&busy_clr_max
+
+* no hit from the stale decision
+meas tran hit_stale max v(hit) from=320n to=1700n
+echo hit_after_stale_decision = $&hit_stale
 .endc
 .end

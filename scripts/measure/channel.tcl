@@ -1,33 +1,92 @@
 #!/usr/bin/env tclsh
 # Function of the whole channel from its written edges
+# Usage: tclsh scripts/measure/channel.tcl DECK
 
 package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 
-set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}]
-set level [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) / 2.0 : 0.9}]
+set vectors {clk40 az strobe disc hit count5 count4 count3 count2 count1 count0}
+set kinds {quiet hit}
 
-# Windows of the deck, in seconds: quiet after each baseline phase, then a hit
-set windows {
-    quiet 0.32e-6 0.68e-6
-    hit   0.68e-6 1.05e-6
-    quiet 1.37e-6 1.73e-6
-    hit   1.73e-6 2.15e-6
-    quiet 2.46e-6 2.83e-6
-    small 2.83e-6 3.15e-6
-}
 # HIT must change within this time after a CLK40 rising edge
 set clock_to_flag 2e-9
-set vectors {clk40 az strobe disc hit count5 count4 count3 count2 count1 count0}
 
-# Load every vector of one run
-proc load_run {path} {
+# Read the windows of a deck from its "* window KIND FROM TO" lines, in time order
+proc read_windows {path} {
+    if {![file readable $path]} {
+        error "cannot read deck $path"
+    }
+    set handle [open $path r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+
+    set windows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp -nocase {^\s*\*\s*window\M(.*)$} $line -> rest]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $rest]
+        if {[llength $fields] != 3} {
+            error "$path line $number: expected \"* window KIND FROM TO\": $line"
+        }
+        lassign $fields kind from to
+        if {$kind ni $::kinds} {
+            error "$path line $number: unknown window kind $kind"
+        }
+        foreach time [list $from $to] {
+            if {![string is double -strict $time] || [regexp -nocase {inf|nan} $time]} {
+                error "$path line $number: window time $time is not a number of seconds"
+            }
+        }
+        if {$from < 0 || $to <= $from} {
+            error "$path line $number: window from $from to $to is empty"
+        }
+        lappend windows [list $kind [expr {double($from)}] [expr {double($to)}]]
+    }
+    if {[llength $windows] == 0} {
+        error "$path has no window line"
+    }
+
+    set windows [lsort -real -index 1 $windows]
+    set previous_to -1
+    foreach window $windows {
+        lassign $window kind from to
+        if {$from < $previous_to} {
+            error "$path: windows overlap at [format %.0f [expr {$from * 1e9}]] ns"
+        }
+        set previous_to $to
+    }
+    if {[lsearch -index 0 $windows hit] < 0} {
+        error "$path has no hit window"
+    }
+    return $windows
+}
+
+# Load every vector of the run and check that it covers the windows
+proc load_run {path windows} {
     set data [::wrdata::read $path]
+    set columns [llength [dict get $data columns]]
+    if {$columns != 2 * [llength $::vectors]} {
+        error "$path has $columns columns, expected [llength $::vectors] vectors as x-y pairs"
+    }
     set waves {}
     set index 0
     foreach name $::vectors {
         incr index
         dict set waves $name [::wrdata::vector $data $index]
+    }
+
+    lassign [dict get $waves clk40] times
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    foreach window $windows {
+        lassign $window kind from to
+        if {$from < $first || $to > $last} {
+            error [format "%s covers %.1f to %.1f ns, not the %s window %.1f to %.1f ns" \
+                $path [expr {$first * 1e9}] [expr {$last * 1e9}] $kind [expr {$from * 1e9}] [expr {$to * 1e9}]]
+        }
     }
     return $waves
 }
@@ -77,14 +136,13 @@ proc on_clock {edges clock_rises} {
     return 1
 }
 
-# Check one range and return {ok first_count small_ok}
-proc check_run {label path} {
-    set waves [load_run $path]
+# Judge every window and return {ok first_count}
+proc check_run {waves windows} {
     set clock_rises [edges_of $waves clk40 rise]
     set ok 1
-    set small_ok 1
     set first_count ""
-    foreach {kind from to} $::windows {
+    foreach window $windows {
+        lassign $window kind from to
         set disc_rises [inside [edges_of $waves disc rise] $from $to]
         set hit_rises [inside [edges_of $waves hit rise] $from $to]
         set hit_falls [inside [edges_of $waves hit fall] $from $to]
@@ -92,13 +150,13 @@ proc check_run {label path} {
         foreach time [inside [edges_of $waves strobe fall] $from $to] {
             incr decisions [high_at $waves disc $time]
         }
-        set window [format "%s %s %.0f-%.0f ns" $label $kind [expr {$from * 1e9}] [expr {$to * 1e9}]]
+        set label [format "%s %.0f-%.0f ns" $kind [expr {$from * 1e9}] [expr {$to * 1e9}]]
 
         # Quiet window: no decision and no flag without charge
         if {$kind eq "quiet"} {
-            set quiet [expr {$decisions == 0 && [llength $disc_rises] == 0 && [llength $hit_rises] == 0}]
-            puts "$window: decisions $decisions, HIT rises [llength $hit_rises]: [expr {$quiet ? {ok} : {FAIL}}]"
-            set ok [expr {$ok && $quiet}]
+            set good [expr {$decisions == 0 && [llength $disc_rises] == 0 && [llength $hit_rises] == 0}]
+            puts "$label: decisions $decisions, HIT rises [llength $hit_rises]: [expr {$good ? {ok} : {FAIL}}]"
+            set ok [expr {$ok && $good}]
             continue
         }
 
@@ -108,33 +166,34 @@ proc check_run {label path} {
         set count [count_at $waves $to]
         set flagged [expr {[llength $hit_rises] == 1 && [llength $hit_falls] == 1}]
         set aligned [expr {$flagged && [on_clock [concat $hit_rises $hit_falls] $clock_rises]}]
-        set held 1
+        set held 0
         if {$flagged} {
             set held [expr {[count_at $waves [expr {[lindex $hit_rises 0] - 0.2e-9}]] == $before}]
         }
         set good [expr {$decisions > 0 && $flagged && $aligned && $held && $count == $expected}]
-        puts "$window: decisions $decisions, COUNT $count (before $before), HIT rises [llength $hit_rises] falls [llength $hit_falls], on clock edges $aligned, held while HIT low $held: [expr {$good ? {ok} : {FAIL}}]"
-        if {$kind eq "small"} {
-            set small_ok $good
-            continue
-        }
+        puts "$label: decisions $decisions, COUNT $count (before $before), HIT rises [llength $hit_rises] falls [llength $hit_falls], on clock edges $aligned, held while HIT low $held: [expr {$good ? {ok} : {FAIL}}]"
         set ok [expr {$ok && $good}]
         if {$first_count eq ""} {
             set first_count $count
         }
     }
-    return [list $ok $first_count $small_ok]
+    return [list $ok $first_count]
 }
 
+if {[llength $argv] != 1} {
+    puts stderr "usage: tclsh scripts/measure/channel.tcl DECK"
+    exit 1
+}
+set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}]
+
 if {[catch {
-    lassign [check_run slow [file join $folder channel_slow.dat]] slow_ok count_slow small_slow_ok
-    lassign [check_run fast [file join $folder channel_fast.dat]] fast_ok count_fast small_fast_ok
+    set level [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) / 2.0 : 0.9}]
+    set windows [read_windows [lindex $argv 0]]
+    set waves [load_run [file join $folder channel.dat] $windows]
+    lassign [check_run $waves $windows] function_ok count
 } message]} {
     puts stderr "channel: $message"
     exit 1
 }
-puts "function_ok = [expr {$slow_ok && $fast_ok}]"
-puts "count_slow = $count_slow"
-puts "count_fast = $count_fast"
-puts "small_slow_ok = $small_slow_ok"
-puts "small_fast_ok = $small_fast_ok"
+puts "function_ok = $function_ok"
+puts "count = $count"

@@ -1,8 +1,18 @@
-// Clock gate model for RTL simulation
+// Kit cell models for RTL simulation
 `timescale 1ns/1ps
 module sky130_fd_sc_hd__dlclkp_1 (input CLK, input GATE, output GCLK);
   reg enable;
   always @(CLK or GATE)
     if (!CLK) enable <= GATE;
   assign GCLK = CLK & enable;
+endmodule
+
+// Delay cell model for RTL simulation
+module sky130_fd_sc_hd__dlygate4sd3_1 (input A, output X);
+  assign #0.5 X = A;
+endmodule
+
+// Clock gate of four times the drive, same function
+module sky130_fd_sc_hd__dlclkp_4 (input CLK, input GATE, output GCLK);
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));
 endmodule

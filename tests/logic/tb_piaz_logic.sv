@@ -1,6 +1,9 @@
 // Logic testbench
 `timescale 1ns/1ps
-module tb_piaz_logic;
+module tb_piaz_logic #(
+  parameter int SETTLE_CYCLES = 2,
+  parameter int WATCH_CYCLES = 3
+);
 
   logic       clk40 = 0;
   logic       az = 0;
@@ -16,6 +19,8 @@ module tb_piaz_logic;
   wire        strobe;
   integer     failures = 0;
   integer     clock_edges = 0;
+  logic       healthy = 0;
+  integer     busy_clr_in_burst = 0;
 
   piaz_seq seq (.CLK40(clk40), .AZ(az), .AZ_IN(az_in), .AZ_LAT(az_lat), .TH_EN(th_en),
                 .STROBE_EN(strobe_en), .RST_N(rst_n));
@@ -39,6 +44,22 @@ module tb_piaz_logic;
       unknown_after_reset = unknown_after_reset + 1;
     end
   always @(posedge clk40) clock_edges = clock_edges + 1;
+
+  // Count BUSY_CLR pulses while a healthy burst runs
+  always @(posedge busy_clr)
+    if (healthy) begin
+      busy_clr_in_burst = busy_clr_in_burst + 1;
+      $display("FAIL busy_clr in a healthy burst at %0t", $time);
+    end
+
+  // Stop a run that hangs
+  initial begin
+    #20000;
+    failures = failures + 1;
+    $display("FAIL timeout at %0t", $time);
+    $display("failures = %0d", failures);
+    $fatal(1, "logic testbench timed out");
+  end
 
   // Strobe model: CLK40 in the slow range, start pulses and bursts in the fast range
   assign #0.3 strobe = !strobe_en ? 1'b0 :
@@ -79,7 +100,31 @@ module tb_piaz_logic;
     check("az_in after az", edge_in - edge_az, 2);
     check("az_lat after az_in", edge_lat - edge_in, 4);
     check("th_en after az_lat", edge_th - edge_lat, 1);
-    check("strobe_en after th_en", edge_en - edge_th, 2);
+    check("strobe_en after th_en", edge_en - edge_th, SETTLE_CYCLES);
+  endtask
+
+  // Baseline phase with DISC left high from before it
+  // The first strobe after the release brings a below decision, and no hit
+  // may follow from the stale one.
+  task automatic stale_baseline(input real phase);
+    integer hit_rises;
+    hit_rises = 0;
+    fork
+      begin
+        #(phase + 2) disc = 1;
+        @(posedge strobe_en);
+        @(posedge strobe);
+        #0.4 disc = 0;
+      end
+      baseline(phase);
+    join
+    fork
+      begin forever @(posedge hit) hit_rises = hit_rises + 1; end
+      begin repeat (6) @(posedge clk40); end
+    join_any
+    disable fork;
+    check("hits after a stale decision", hit_rises, 0);
+    check("count after a stale decision", count, 0);
   endtask
 
   // Slow range hit: DISC high for a number of strobes
@@ -105,8 +150,13 @@ module tb_piaz_logic;
   endtask
 
   // Fast range burst of above decisions at a strobe period
+  // BUSY_CLR must stay low from busy rising until busy has passed its
+  // synchroniser after the burst.
   task automatic fast_hit(input integer decisions, input real period);
+    integer pulses_before;
     @(posedge clk40);
+    pulses_before = busy_clr_in_burst;
+    healthy = 1;
     busy = 1;
     burst = 1;
     repeat (decisions) begin
@@ -121,11 +171,79 @@ module tb_piaz_logic;
     busy = 0;
     burst = 0;
     @(negedge hit);
+    repeat (3) @(posedge clk40);
     #1;
+    healthy = 0;
     check("fast count", count, decisions > 63 ? 63 : decisions);
+    check("busy_clr in burst", busy_clr_in_burst - pulses_before, 0);
+  endtask
+
+  // Fast range burst whose below decision lands just before a CLK40 edge
+  // Busy clears just after that edge, so no start strobe follows until the
+  // next one, where HIT falls and COUNT loads.
+  task automatic fast_hit_at_edge(input integer decisions);
+    real period;
+    period = 24.7 / (decisions + 0.5);
+    @(posedge clk40);
+    healthy = 1;
+    busy = 1;
+    burst = 1;
+    repeat (decisions) begin
+      #0.2 burst_strobe = 1;
+      #0.3 disc = 1;
+      #(period / 2 - 0.5) burst_strobe = 0;
+      #(period / 2 - 0.2);
+    end
+    #0.2 burst_strobe = 1;
+    #0.3 disc = 0;
+    #(period / 2 - 0.5) burst_strobe = 0;
+    @(posedge clk40);
+    #0.5;
+    busy = 0;
+    burst = 0;
+    @(negedge hit);
+    repeat (3) @(posedge clk40);
+    #1;
+    healthy = 0;
+    check("fast count at a clock edge", count, decisions);
+  endtask
+
+  // Fast range burst that stalls with busy set
+  // After the last above decision the watchdog may still see one echo and
+  // flip once more, so BUSY_CLR rises within two waits and one cycle.
+  task automatic stalled_burst(input integer decisions, input real period);
+    integer edge_stall, edge_clear;
+    @(posedge clk40);
+    busy = 1;
+    burst = 1;
+    repeat (decisions) begin
+      #0.2 burst_strobe = 1;
+      #0.3 disc = 1;
+      #(period / 2 - 0.5) burst_strobe = 0;
+      #(period / 2 - 0.2);
+    end
+    edge_stall = clock_edges;
+    fork
+      begin @(posedge busy_clr); end
+      begin repeat (2 * WATCH_CYCLES + 4) @(posedge clk40); end
+    join_any
+    disable fork;
+    edge_clear = clock_edges;
+    check("busy_clr on a stalled burst", busy_clr, 1);
+    if (edge_clear - edge_stall > 2 * WATCH_CYCLES + 1) begin
+      failures = failures + 1;
+      $display("FAIL busy_clr %0d cycles after the stall, expected at most %0d",
+               edge_clear - edge_stall, 2 * WATCH_CYCLES + 1);
+    end else
+      $display("ok   busy_clr %0d cycles after the stall", edge_clear - edge_stall);
+    busy = 0;
+    burst = 0;
+    disc = 0;
+    repeat (6) @(posedge clk40);
   endtask
 
   initial begin
+    integer edge_lost;
     if ($value$plusargs("vcd=%s", vcd_file)) begin
       $dumpfile(vcd_file);
       $dumpvars(0, tb_piaz_logic);
@@ -138,6 +256,9 @@ module tb_piaz_logic;
     slow_hit(1);
     slow_hit(70);
     repeat (3) @(posedge clk40);
+    stale_baseline(7.0);
+    slow_hit(2);
+    repeat (3) @(posedge clk40);
 
     range_fast = 1;
     baseline(20.0);
@@ -148,21 +269,38 @@ module tb_piaz_logic;
     repeat (3) @(posedge clk40);
     fast_hit(80, 3.1);
     repeat (3) @(posedge clk40);
+    fast_hit_at_edge(6);
+    repeat (3) @(posedge clk40);
+    stale_baseline(11.0);
+    repeat (2) @(posedge clk40);
+    fast_hit(4, 4.0);
+    repeat (3) @(posedge clk40);
 
-    // Lose a decision: busy stays set with no strobe
+    // Lose the first decision: busy stays set with no strobe
+    // BUSY passes two synchroniser flops, then the epoch flips and the wait
+    // runs out.
     @(posedge clk40);
+    #1;
     busy = 1;
     burst = 1;
+    edge_lost = clock_edges;
     fork
       begin @(posedge busy_clr); end
-      begin repeat (8) @(posedge clk40); end
+      begin repeat (WATCH_CYCLES + 6) @(posedge clk40); end
     join_any
+    disable fork;
     check("busy_clr on a lost decision", busy_clr, 1);
+    check("busy_clr cycles after busy", clock_edges - edge_lost, WATCH_CYCLES + 3);
     @(posedge clk40);
     #1 check("busy_clr one cycle", busy_clr, 0);
     busy = 0;
     burst = 0;
     repeat (6) @(posedge clk40);
+
+    // Stall a running burst
+    stalled_burst(20, 3.1);
+    fast_hit(5, 3.1);
+    repeat (3) @(posedge clk40);
 
     check("unknown outputs after reset", unknown_after_reset, 0);
     $display("unknown_after_reset = %0d", unknown_after_reset);

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The first piaz_tot netlist gated the counter clock with the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) on the inverted STROBE. The RTL testbench passed, but the same testbench on the synthesised netlist with the kit's functional models (tests/logic/tb_piaz_logic.sv, `make -f mk/logic.mk logic-sim`) showed COUNT unknown in the slow range after the first baseline phase.
+The first piaz_tot netlist gated the counter clock with the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1) on the inverted STROBE. The RTL testbench passed, but the same testbench on the synthesised netlist with the kit's functional models (tests/logic/tb_piaz_logic.sv, `make logic-sim`) showed COUNT unknown in the slow range after the first baseline phase. When the gates returned to the kit cell, a trial netlist with the gate clocked by the plain inverted STROBE gave HIT unknown at 2825 ns, after the fast-range baseline phase (`unknown_after_reset = 2`).
 
 ## Cause
 
@@ -10,8 +10,10 @@ The enable latch inside the gate is transparent only while STROBE is high. STROB
 
 ## Fix
 
-Both STROBE gates are now written in RTL as a latch with an asynchronous clear on RST_N followed by an AND with the inverted STROBE. Yosys maps them to sky130_fd_sc_hd__dlrtp_1 and sky130_fd_sc_hd__nor2b_1. The CLK40 gates keep the kit cell, since CLK40 runs during reset and their enables are reset values.
+The STROBE domain now has one kit clock gate (sky130_fd_sc_hd__dlclkp_4), so that the timing flow sees a clock gate, but its clock is the inverted STROBE ANDed with RST_N (one sky130_fd_sc_hd__nor2b_1). Through the reset the gate's clock is low, its latch is transparent and takes the reset value of its enable. The CLK40 gates need no such clock, since CLK40 runs during reset and their enables are reset values.
+
+Releasing the reset raises the gate clock while STROBE is low. The gate's enable therefore takes DISC only through a copy of RST_N delayed by a sky130_fd_sc_hd__dlygate4sd3_1, so that its latch has closed on a zero before DISC reaches it (see the note on a stale decision at the reset release).
 
 ## Check
 
-`make -f mk/logic.mk logic-sim` prints `unknown_after_reset = 0` and `failures = 0` on the RTL and on the gate netlist.
+`make logic-sim` prints `unknown_after_reset = 0` and `failures = 0` on the RTL and on the gate netlists.

@@ -1,6 +1,6 @@
 # Measurement test inputs
 
-These files were written by the project for the tests in `tests/`. They are not simulator output. Each one is a hand-built ngspice `wrdata` file whose answer is known exactly.
+These files were written by the project for the tests in `tests/`. They are not simulator output. Each one is a hand-built ngspice `wrdata` file whose answer is known exactly, or a deck whose window lines select parts of one.
 
 | file | contents | answer |
 |---|---|---|
@@ -15,5 +15,10 @@ These files were written by the project for the tests in `tests/`. They are not 
 | edges_powerup.txt | the 250 MHz burst after a DISC pulse from 0.6 to 5.1 ns, as a latch settles into its power-up state | as the 250 MHz burst when edges before 8 ns are ignored |
 | edges_inverted.txt | the 250 MHz burst with DISC inverted | error |
 | *_truncated.txt, *_nonnumeric.txt, *_empty.txt | a cut last line, a text field, an empty file | error |
+| channel_run.dat | the channel vectors (clk40 az strobe disc hit count5 to count0) over 2.6 us, strobing from 325 ns: hits of 10 decisions (COUNT 10), 4 (COUNT 4), 5 (COUNT left at 4), 3 (HIT 5 ns after its clock edge) and 1 (COUNT 1), a stray decision at 1362 ns and no decision from 2050 to 2300 ns | see the decks |
+| channel_good.sp, channel_small.sp | windows over the good parts of channel_run.dat | function_ok 1, count 10 and 1 |
+| channel_order_first.sp, channel_order_second.sp | good windows listed latest first, and earliest first | count of the earliest hit window, 10 and 4 |
+| channel_short.sp, channel_late.sp, channel_stray.sp, channel_no_decision.sp | a window over each fault | function_ok 0 |
+| channel_no_window.sp, channel_bad_*.sp, channel_overlap.sp, channel_quiet_only.sp, channel_beyond.sp | no window line, a garbled window line, overlapping windows, no hit window, a window past the end of the run | error |
 
 Edges in the transient files are linear ramps of 0.2 ns sampled at their corners, so a crossing at 0.9 V falls exactly at the middle of a ramp.
