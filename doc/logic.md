@@ -4,7 +4,7 @@ The channel's logic is two SystemVerilog modules, piaz_seq (the baseline sequenc
 (the ToT counter, the hit flag and the busy watchdog). `make logic` synthesises them with Yosys to
 sky130_fd_sc_hd and maps each cell onto the kit's transistor subcircuit, and the channel benches
 simulate those netlists. Every clock gate is the kit's integrated clock gate
-(sky130_fd_sc_hd__dlclkp_1). Synthesis stops on an inferred latch.
+(sky130_fd_sc_hd__dlclkp). Synthesis stops on an inferred latch.
 
 ## Baseline sequencer
 
@@ -18,7 +18,7 @@ rising edges as shown below, counting edges from the fall of AZ.
 | 7 | TH_EN rises |
 | 7 + SETTLE_CYCLES | STROBE_EN and RST_N rise together |
 
-SETTLE_CYCLES is a localparam of piaz_seq, 2 by default, and may be set from 1 to 8 to let the
+SETTLE_CYCLES is a localparam of piaz_seq, 4 in this design, and may be set from 1 to 8 to let the
 threshold step settle at the latch input before the first strobe. The step counter has four bits.
 Once STROBE_EN is high, the sequencer's own clock gate stops its clock until AZ rises again.
 
