@@ -346,7 +346,7 @@ N 720 250 700 250 {}
 C {lab_pin.sym} 700 250 0 0 {name=l183 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 310 0 0 {name=MSA_NS
 L=2
-W=4.2
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,15 +370,15 @@ N 680 310 660 310 {}
 N 660 310 660 380 {}
 C {lab_wire.sym} 720 220 0 0 {name=l196 lab=SA_M}
 C {lab_wire.sym} 720 280 0 0 {name=l197 lab=SA_S}
-T {MSA_NS, MSB_NS: W 4.2 L 2 starving sources, the IOSC ratio sets the loop period} 540 470 0 0 0.2 0.2 {}
+T {MSA_NS, MSB_NS: W 10 L 2 starving sources, the IOSC ratio sets the loop period, widened from W 4.2 for the drawn core wiring on DLD1 and DEC_D} 540 470 0 0 0.2 0.2 {}
 T {MSA_P1, MSA_N1: hold the pair idle in the slow range. Other switches minimum.} 540 490 0 0 0.2 0.2 {}
 N 820 160 880 160 {}
 N 880 160 960 160 {}
 N 960 160 980 160 {}
 C {lab_wire.sym} 930 160 0 0 {name=l203 lab=DLD1}
 C {sky130_fd_pr/nfet_01v8.sym} 900 220 0 0 {name=MLD1
-L=1
-W=1.4
+L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,7 +426,7 @@ N 1020 190 1040 190 {}
 C {lab_pin.sym} 1040 190 0 1 {name=l215 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MSB_NS
 L=2
-W=4.2
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -454,8 +454,8 @@ N 1020 145 1080 145 {}
 N 1080 145 1200 145 {}
 C {lab_pin.sym} 1200 145 0 1 {name=l232 lab=DEC_D}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 210 0 0 {name=MLD2
-L=1
-W=1.4
+L=0.5
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -471,7 +471,7 @@ N 1120 180 1120 210 {}
 N 1120 210 1120 240 {}
 N 1120 240 1120 260 {}
 C {lab_pin.sym} 1120 260 0 0 {name=l238 lab=VSS}
-T {MLD1, MLD2: W 1.4 L 1 gate loads set the starved fall, most of the loop period} 860 300 0 0 0.2 0.2 {}
+T {MLD1, MLD2: W 0.42 L 0.5 gate loads (cut from W 1.4 L 1) and about 8 to 9 fF of drawn core wiring each set the starved fall, most of the loop period} 860 300 0 0 0.2 0.2 {}
 T {Strobe driver} 1400 0 0 0 0.4 0.4 {}
 T {STROBE = not (SLOW_N and START_N and (BD_N or DEC_D))} 1400 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 200 0 0 {name=MSOP0
