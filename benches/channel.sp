@@ -16,7 +16,7 @@ PIAZ whole channel with its logic, slow range
 .include spice/piaz_pixel.spice
 
 .param vdd=1.8
-.param vth=0.13
+.param vth=0.055
 .param range=0
 .param tpk=60n
 

@@ -18,7 +18,7 @@ PIAZ whole channel with its logic, fast range
 .include spice/piaz_pixel.spice
 
 .param vdd=1.8
-.param vth=0.13
+.param vth=0.055
 .param range=1
 .param tpk=45n
 

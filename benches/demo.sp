@@ -10,7 +10,7 @@ PIAZ whole channel, one baseline phase and one 10 ke- hit
 .include spice/piaz_pixel.spice
 
 .param vdd=1.8
-.param vth=0.13
+.param vth=0.055
 .param range=0
 .param tpk={60n-15n*range}
 

@@ -15,7 +15,7 @@ PIAZ fast range, 10 ke- with the charge arrival swept over one loop period
 .include benches/include/logic_load.inc
 
 .param vdd=1.8
-.param vth=0.13
+.param vth=0.055
 .param range=1
 .param qe=10000
 .param tpk={60n-15n*range}

@@ -11,7 +11,7 @@ PIAZ hold of the stored baseline and threshold with the clock stopped
 .include benches/include/logic_load.inc
 
 .param vdd=1.8
-.param vth=0.13
+.param vth=0.055
 .param range=0
 .param qe=0
 .param th_on=1

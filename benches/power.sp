@@ -9,7 +9,7 @@ PIAZ supply power, 40 MHz strobe, no hits
 .include spice/piaz_pixel.spice
 
 .param vdd=1.8
-.param vth=0.13
+.param vth=0.055
 .param range=0
 
 * Baseline phase, asynchronous to CLK40

@@ -10,7 +10,7 @@ PIAZ range change followed by a baseline phase one orbit later
 .include benches/include/logic_load.inc
 
 .param vdd=1.8
-.param vth=0.13
+.param vth=0.055
 .param range=0
 .param leak=0
 .param nsettle=4

@@ -2,24 +2,49 @@ PIAZ CSA and Krummenacher loop stability
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/piaz_bias.spice
 .include build/xschem/piaz_csa.spice
-.param vdd=1.8
+.include build/xschem/piaz_inj.spice
+.include benches/include/sensor.inc
+
+* The supply comes from the corner; a .param vdd here can override it
 
 vdd vdd 0 {vdd}
 vss vss 0 0
 vfast fast 0 {vdd}
 
-* Build one amplifier with its own bias, the sensor on IN and the next stage on CSA_OUT
-.subckt csa_bench range a b_cf b_krum vdd vss
+* Build one amplifier as piaz_analog wires it, with the discriminator on CSA_OUT
+* The discriminator's switches are open and its strobe stopped, as between hits. Its floating nodes
+* (the preamplifier inputs and the latch inputs) get their DC level through 10 GOhm to VCM, which
+* sets the operating point of .ac without loading them: the corner is below 1 kHz, three decades
+* under either crossover. They are noiseless, and their 500 us time constant is long against the
+* transient that gives the undershoot.
+.subckt csa_bench range a b_cf b_krum vdd vss qe=0 tq=100n
 iref vdd iref 1u
 xbias iref range vcm ipre iosc vbp vcp vbn vcn vbk vref vdd vss piaz_bias
 xcsa in a range vbp vcp vbn vcn vbk vref b_cf b_krum vdd vss piaz_csa
-cdet in vss 100f
-cac a pa 37f
-cpa pa vss 20f
-rpa pa vss 1g
-cbp a vss 4f
-xpre ipre ipre vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xosc iosc iosc vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinj in vss vcal vcal vdd vss piaz_inj
+xdisc a vth vcm ipre iosc vss vss vdd vss vss vss range disc strobe busy vdd vss piaz_disc
+xsensor in piaz_sensor qe={qe} tq={tq} ileak=0
+vvth vth_s vss 0.13
+rvth vth_s vth 1k
+vcal vcal vss 0.6
+cdisc disc vss 5f
+rhold_a xdisc.xpreamp.a vcm 10g noisy=0
+rhold_b xdisc.xpreamp.b vcm 10g noisy=0
+rhold_p xdisc.latp vcm 10g noisy=0
+rhold_n xdisc.latn vcm 10g noisy=0
+
+* Add the wire loads of piaz_analog
+cw_in in vss 5f
+cw_csa_out a vss 4f
+cw_vcm vcm vss 3f
+cw_ipre ipre vss 3f
+cw_iosc iosc vss 3f
+cw_vbp vbp vss 3f
+cw_vcp vcp vss 3f
+cw_vbn vbn vss 3f
+cw_vcn vcn vss 3f
+cw_vbk vbk vss 3f
+cw_vref vref vss 3f
 .ends
 
 * Break the Cf loop (cases 1, 2), then the Krummenacher loop (cases 3, 4), slow range first. Middlebrook's
@@ -42,9 +67,34 @@ vi4 x4 a4 dc 0 ac {av}
 ii4 vss x4 dc 0 ac {ai}
 vm4 x4 b4 dc 0
 
+* Close both loops and inject 10 ke- in each range for the undershoot
+xts0 vss out0 out0 out0 vdd vss csa_bench qe=10000 tq=100n
+xts1 fast out1 out1 out1 vdd vss csa_bench qe=10000 tq=100n
+
 .control
 set num_threads=1
-save a1 x1 a2 x2 a3 x3 a4 x4 vi1#branch vm1#branch vi2#branch vm2#branch vi3#branch vm3#branch vi4#branch vm4#branch
+save a1 x1 a2 x2 a3 x3 a4 x4 vi1#branch vm1#branch vi2#branch vm2#branch vi3#branch vm3#branch vi4#branch vm4#branch out0 out1
+
+* Measure the undershoot below the baseline after 10 ke-
+echo running 10 ke- in both ranges
+tran 0.5n 1.2u 0 1n
+foreach range 0 1
+  meas tran base find v(out$range) at=99n
+  meas tran peak max v(out$range) from=100n to=1.2u
+  let half = base + (peak - base) / 2
+  meas tran thalf when v(out$range)=half fall=1 from=100n
+  meas tran floor min v(out$range) from=thalf to=1.2u
+  let height_mv = (peak - base) * 1e3
+  let under_mv = (base - floor) * 1e3
+  echo range $range: baseline $&base V, peak $&height_mv mV above it, undershoot $&under_mv mV
+  if $range eq 0
+    let undershoot_slow = under_mv
+  else
+    let undershoot_fast = under_mv
+  end
+end
+echo undershoot_slow_mv = $&undershoot_slow
+echo undershoot_fast_mv = $&undershoot_fast
 
 * Inject voltage, then current
 echo running the voltage injection

@@ -2,7 +2,8 @@ PIAZ CSA start-up from a supply ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/piaz_bias.spice
 .include build/xschem/piaz_csa.spice
-.param vdd=1.8
+
+* The supply comes from the corner; a .param vdd here can override it
 
 * Ramp the supply from 0 to vdd in 10 us, with the reference current rising alongside
 vdd vdd 0 pwl(0 0 10u {vdd})

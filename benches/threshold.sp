@@ -10,7 +10,7 @@ PIAZ threshold with the pin held at its typical setting
 .include benches/include/logic_load.inc
 
 .param vdd=1.8
-.param vth=0.13
+.param vth=0.055
 .param range=0
 .param qe=2000
 .param tpk=60n
@@ -27,7 +27,9 @@ set num_threads=1
 save v(disc) v(vdd)
 
 * Keep the loop state in variables, because each run starts a new plot
-let from_time = tstrobe + 5n
+* Judge DISC from 15 ns after strobing starts, because it holds its power-up state until the first
+* decision has settled
+let from_time = tstrobe + 15n
 set from = "$&from_time"
 let until_time = tedge + 50n
 set until = "$&until_time"
