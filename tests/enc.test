@@ -101,4 +101,65 @@ test enc-3.7 {command line fails without its arguments} -body {
     lindex [run_enc [case enc_white.txt]] 0
 } -result 1
 
+# Noise bench post: signals, spectra and sampled capacitances in one folder
+set post [file join $root scripts measure noise_post.tcl]
+
+proc post_folder {caps} {
+    set folder [makeDirectory noise_post_run]
+    foreach range {0 1} {
+        file copy -force [case enc_white.txt] [file join $folder noise_latch_$range]
+        file copy -force [case enc_white.txt] [file join $folder noise_csa_$range]
+        set handle [open [file join $folder noise_signal_$range] w]
+        puts $handle "1e-05 1e-05 1e-05"
+        close $handle
+        if {$caps ne ""} {
+            set handle [open [file join $folder noise_caps_$range] w]
+            puts $handle $caps
+            close $handle
+        } else {
+            file delete [file join $folder noise_caps_$range]
+        }
+    }
+    return $folder
+}
+
+# Run the post in a folder and return {exit_code enc_e}
+proc run_post {folder} {
+    set ::env(SIGNOFF_DIR) $folder
+    set ::env(SIGNOFF_TEMP) 27
+    set code [catch {exec [info nameofexecutable] $::post 2>@1} output]
+    unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_TEMP)
+    set enc ""
+    regexp {enc_e = (\S+)} $output -> enc
+    return [list $code $enc]
+}
+
+test enc-4.1 {post adds kT/C of the measured capacitances} -body {
+    lassign [run_post [post_folder "50e-15 50e-15 50e-15 50e-15"]] code enc
+    list $code [expr {abs($enc - 152.69) < 0.1}]
+} -result {0 1}
+
+test enc-4.2 {post catches a capacitance off by a factor of 2} -body {
+    lassign [run_post [post_folder "25e-15 25e-15 25e-15 25e-15"]] code enc
+    list $code [expr {abs($enc - 163.19) < 0.1}]
+} -result {0 1}
+
+test enc-4.3 {unequal capacitances give one answer in both orders} -body {
+    lassign [run_post [post_folder "40e-15 80e-15 60e-15 30e-15"]] code_first first
+    lassign [run_post [post_folder "80e-15 40e-15 30e-15 60e-15"]] code_second second
+    list $code_first $code_second [expr {abs($first - $second) < 1e-3}]
+} -result {0 0 1}
+
+test enc-4.4 {post fails without the capacitances} -body {
+    lindex [run_post [post_folder ""]] 0
+} -result 1
+
+test enc-4.5 {post fails on garbled capacitances} -body {
+    set codes {}
+    foreach caps {"50e-15 50e-15 50e-15" "50e-15 x 50e-15 50e-15" "50e-15 -50e-15 50e-15 50e-15"} {
+        lappend codes [lindex [run_post [post_folder $caps]] 0]
+    }
+    set codes
+} -result {1 1 1}
+
 cleanupTests
