@@ -15,7 +15,6 @@ PIAZ whole channel with its logic, slow range
 .include benches/include/outputs.inc
 .include spice/piaz_pixel.spice
 
-.param vdd=1.8
 .param vth=0.055
 .param range=0
 .param tpk=60n

@@ -9,7 +9,6 @@ PIAZ whole channel, one baseline phase and one 10 ke- hit
 .include benches/include/outputs.inc
 .include spice/piaz_pixel.spice
 
-.param vdd=1.8
 .param vth=0.055
 .param range=0
 .param tpk={60n-15n*range}
@@ -27,6 +26,8 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 AZ RANGE HIT COUNT5 COUNT4 COUNT3 COU
 .control
 set num_threads=1
 save v(clk40) v(az) v(strobe) v(disc) v(hit) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+* Reload once, so that a parameter set from the command line (range) takes effect
+reset
 tran 0.25n 1050n
 wrdata channel.dat v(clk40) v(az) v(strobe) v(disc) v(hit) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .endc

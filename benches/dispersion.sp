@@ -9,7 +9,6 @@ PIAZ threshold dispersion after auto-zero, one mismatch sample
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vdd=1.8
 .param vth=0.055
 .param range=0
 .param qe=2000

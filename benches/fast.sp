@@ -14,7 +14,6 @@ PIAZ fast range, 10 ke- with the charge arrival swept over one loop period
 .include build/xschem/piaz_inj.spice
 .include benches/include/logic_load.inc
 
-.param vdd=1.8
 .param vth=0.055
 .param range=1
 .param qe=10000

@@ -10,7 +10,6 @@ PIAZ hold of the stored baseline and threshold with the clock stopped
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vdd=1.8
 .param vth=0.055
 .param range=0
 .param qe=0
@@ -42,6 +41,9 @@ vbusyclr BUSY_CLR 0 0
 .control
 set num_threads=1
 save v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp.a) v(xdut.xdisc.xpreamp.b) v(xdut.xcsa.cf_mid) v(xdut.csa_out)
+
+* Reload once, so that a step set from the command line takes effect
+reset
 
 * Drift of the stored threshold and of each floating node
 let late_time = tlate

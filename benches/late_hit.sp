@@ -11,7 +11,6 @@ PIAZ late hit just before a baseline phase
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vdd=1.8
 .param vth=0.055
 .param range=0
 .param nsettle=4

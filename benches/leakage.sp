@@ -8,7 +8,6 @@ PIAZ threshold shift with 5 nA of sensor leakage
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vdd=1.8
 .param vth=0.055
 .param range=0
 .param qe=2000

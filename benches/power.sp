@@ -8,7 +8,6 @@ PIAZ supply power, 40 MHz strobe, no hits
 .include benches/include/outputs.inc
 .include spice/piaz_pixel.spice
 
-.param vdd=1.8
 .param vth=0.055
 .param range=0
 

@@ -9,7 +9,6 @@ PIAZ range change followed by a baseline phase one orbit later
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vdd=1.8
 .param vth=0.055
 .param range=0
 .param leak=0

@@ -9,7 +9,6 @@ PIAZ threshold with the pin held at its typical setting
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vdd=1.8
 .param vth=0.055
 .param range=0
 .param qe=2000

@@ -1,0 +1,37 @@
+PIAZ whole channel with its logic, fast range, AZ falling just before a clock edge
+* One baseline phase runs through the sequencer, AZ falling 0.6 ns before a CLK40 edge. A quiet
+* window with no charge follows, then a hit of 3 ke- and one of 20 ke-, whose latch input peaks
+* about 45 ns after the charge, at the CLK40 edges at 850 and 1050 ns. The post script judges
+* every window below from the written edges.
+* window quiet 0.42e-6 0.78e-6
+* window hit 0.78e-6 0.98e-6
+* window hit 0.98e-6 1.4e-6
+.include benches/include/sensor.inc
+.include benches/include/clock.inc
+.include benches/include/supplies.inc
+.include benches/include/outputs.inc
+.include spice/piaz_pixel.spice
+
+.param vth=0.055
+.param range=1
+.param tpk=45n
+
+* Baseline phase, asynchronous to CLK40
+vaz az_s 0 pwl(0 {vdd} 299.4n {vdd} 299.9n 0)
+raz az_s AZ 1k
+
+* Sensor
+xsensor IN piaz_sensor qe=3000 tq={850n-tpk} qe2=20000 tq2={1050n-tpk} ileak=0
+
+* Channel
+xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 AZ RANGE HIT COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DISC STROBE VDD VSS piaz_pixel
+
+.control
+set num_threads=1
+save v(clk40) v(az) v(strobe) v(disc) v(hit) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+* Step at most 0.1 ns: near the end of a large hit the STROBE low phase is under 1 ns, and the
+* counter's gated clock is then about 0.5 ns wide
+tran 0.1n 1400n
+wrdata channel.dat v(clk40) v(az) v(strobe) v(disc) v(hit) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
+.endc
+.end
