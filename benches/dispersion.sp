@@ -23,7 +23,7 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BU
 
 .control
 set num_threads=1
-save v(disc) v(vdd) v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp.op) v(xdut.xdisc.xpreamp.on)
+save v(disc) v(vdd) v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp_op) v(xdut.xdisc.xpreamp_on)
 
 * Keep the loop state in variables, because each run starts a new plot
 * Judge DISC from 15 ns after strobing starts, because it holds its power-up state until the first
@@ -44,7 +44,7 @@ alterparam th_on = 0
 alterparam qe = 1000
 reset
 tran 0.1n $until
-let stored = v(xdut.xdisc.xpreamp.op) - v(xdut.xdisc.xpreamp.on)
+let stored = v(xdut.xdisc.xpreamp_op) - v(xdut.xdisc.xpreamp_on)
 let latch_diff = v(xdut.xdisc.latp) - v(xdut.xdisc.latn)
 meas tran stored_offset find stored at=$stored_at
 meas tran latch_base find latch_diff at=$base_at

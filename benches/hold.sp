@@ -40,7 +40,7 @@ vbusyclr BUSY_CLR 0 0
 
 .control
 set num_threads=1
-save v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp.a) v(xdut.xdisc.xpreamp.b) v(xdut.xcsa.cf_mid) v(xdut.csa_out)
+save v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp_a) v(xdut.xdisc.xpreamp_b) v(xdut.xcsa.cf_mid) v(xdut.csa_out)
 
 * Reload once, so that a step set from the command line takes effect
 reset
@@ -54,7 +54,7 @@ let step_time = tstep
 set step = "$&step_time"
 tran 1n $stop 0 $step
 let latch_diff = v(xdut.xdisc.latp) - v(xdut.xdisc.latn)
-let input_diff = v(xdut.xdisc.xpreamp.a) - v(xdut.xdisc.xpreamp.b)
+let input_diff = v(xdut.xdisc.xpreamp_a) - v(xdut.xdisc.xpreamp_b)
 meas tran latch_early find latch_diff at=5u
 meas tran latch_late find latch_diff at=$late
 meas tran input_early find input_diff at=5u

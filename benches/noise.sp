@@ -27,20 +27,20 @@ cdisc DISC 0 5f
 * With the switches open, junction leakage and ngspice's gmin would pull them towards VSS and turn
 * the preamplifier off. The noiseless 10 GOhm paths cut off below 300 Hz, under the band. They are
 * opened (1e20 Ohm) for the transient, whose operating point has the switches closed.
-rhold_a xdut.xdisc.xpreamp.a xdut.vcm 10g noisy=0
-rhold_b xdut.xdisc.xpreamp.b xdut.vcm 10g noisy=0
+rhold_a xdut.xdisc.xpreamp_a xdut.vcm 10g noisy=0
+rhold_b xdut.xdisc.xpreamp_b xdut.vcm 10g noisy=0
 rhold_p xdut.xdisc.latp xdut.vcm 10g noisy=0
 rhold_n xdut.xdisc.latn xdut.vcm 10g noisy=0
 
 * Probe the sampled nodes for their capacitance at the corner
-iprobe_a 0 xdut.xdisc.xpreamp.a dc 0 ac 0
-iprobe_b 0 xdut.xdisc.xpreamp.b dc 0 ac 0
+iprobe_a 0 xdut.xdisc.xpreamp_a dc 0 ac 0
+iprobe_b 0 xdut.xdisc.xpreamp_b dc 0 ac 0
 iprobe_p 0 xdut.xdisc.latp dc 0 ac 0
 iprobe_n 0 xdut.xdisc.latn dc 0 ac 0
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.csa_out) v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp.a) v(xdut.xdisc.xpreamp.b)
+save v(vdd) v(xdut.csa_out) v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp_a) v(xdut.xdisc.xpreamp_b)
 
 * Measure each range: signal of 1000 e- at the strobe, two noise spectra, the sampled capacitances
 foreach mode 0 1
@@ -51,7 +51,7 @@ foreach mode 0 1
   end
   tran 0.1n 720n
   meas tran supply_v avg v(vdd) from=0 to=720n
-  let input_diff = v(xdut.xdisc.xpreamp.a) - v(xdut.xdisc.xpreamp.b)
+  let input_diff = v(xdut.xdisc.xpreamp_a) - v(xdut.xdisc.xpreamp_b)
   let latch_diff = v(xdut.xdisc.latp) - v(xdut.xdisc.latn)
   meas tran csa_base find v(xdut.csa_out) at=530n
   meas tran csa_peak max v(xdut.csa_out) from=540n to=700n
@@ -80,12 +80,12 @@ foreach mode 0 1
   alter iac acmag = 0
   alter iprobe_a acmag = 1
   ac lin 1 1meg 1meg
-  let input_a = -1 / (2 * pi * 1e6 * imag(v(xdut.xdisc.xpreamp.a)))
+  let input_a = -1 / (2 * pi * 1e6 * imag(v(xdut.xdisc.xpreamp_a)))
   set input_a = "$&input_a"
   alter iprobe_a acmag = 0
   alter iprobe_b acmag = 1
   ac lin 1 1meg 1meg
-  let input_b = -1 / (2 * pi * 1e6 * imag(v(xdut.xdisc.xpreamp.b)))
+  let input_b = -1 / (2 * pi * 1e6 * imag(v(xdut.xdisc.xpreamp_b)))
   set input_b = "$&input_b"
   alter iprobe_b acmag = 0
   alter iprobe_p acmag = 1

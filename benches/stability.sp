@@ -28,8 +28,8 @@ vvth vth_s vss 0.13
 rvth vth_s vth 1k
 vcal vcal vss 0.6
 cdisc disc vss 5f
-rhold_a xdisc.xpreamp.a vcm 10g noisy=0
-rhold_b xdisc.xpreamp.b vcm 10g noisy=0
+rhold_a xdisc.xpreamp_a vcm 10g noisy=0
+rhold_b xdisc.xpreamp_b vcm 10g noisy=0
 rhold_p xdisc.latp vcm 10g noisy=0
 rhold_n xdisc.latn vcm 10g noisy=0
 
