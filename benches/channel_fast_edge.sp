@@ -1,6 +1,6 @@
 PIAZ whole channel with its logic, fast range, AZ falling just before a clock edge
-* One baseline phase runs through the sequencer, AZ falling 0.6 ns before a CLK40 edge. A quiet
-* window with no charge follows, then a hit of 3 ke- and one of 20 ke-, whose latch input peaks
+* One baseline phase runs through the sequencer, AZ falling 0.6 ns before a CLK40 edge, followed by
+* a quiet window with no charge, then a hit of 3 ke- and one of 20 ke-, whose latch input peaks
 * about 45 ns after the charge, at the CLK40 edges at 850 and 1050 ns. The post script judges
 * every window below from the written edges.
 * window quiet 0.42e-6 0.78e-6
