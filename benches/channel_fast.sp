@@ -1,13 +1,11 @@
 PIAZ whole channel with its logic, fast range
-* Two baseline phases run through the sequencer, AZ falling 0.7 ns after a CLK40 edge and 12.9 ns
-* after one. Each phase is followed by a quiet window with no charge and a hit: 10 ke-, then 4 ke-
-* (a burst shorter than one CLK40 period). The latch input peaks about 45 ns after the charge, at
-* the CLK40 edges at 750 and 1800 ns. The post script judges every window below from the written
-* edges. The third phase of the slow deck runs in channel_fast_edge.sp.
+* One baseline phase runs through the sequencer, AZ falling 0.7 ns after a CLK40 edge, followed by
+* a quiet window with no charge and a 10 ke- hit whose latch input peaks about 45 ns after the
+* charge, at the CLK40 edge at 750 ns. The post script judges every window below from the written
+* edges. The other baseline phases of the slow deck run in channel_fast_short.sp and
+* channel_fast_edge.sp.
 * window quiet 0.32e-6 0.68e-6
 * window hit 0.68e-6 1.05e-6
-* window quiet 1.37e-6 1.73e-6
-* window hit 1.73e-6 2.15e-6
 .include benches/include/sensor.inc
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
@@ -18,12 +16,12 @@ PIAZ whole channel with its logic, fast range
 .param range=1
 .param tpk=45n
 
-* Two baseline phases, asynchronous to CLK40
-vaz az_s 0 pwl(0 {vdd} 300.7n {vdd} 301.2n 0 1050n 0 1050.5n {vdd} 1362.9n {vdd} 1363.4n 0)
+* Baseline phase, asynchronous to CLK40
+vaz az_s 0 pwl(0 {vdd} 300.7n {vdd} 301.2n 0)
 raz az_s AZ 1k
 
 * Sensor
-xsensor IN piaz_sensor qe=10000 tq={750n-tpk} qe2=4000 tq2={1800n-tpk} ileak=0
+xsensor IN piaz_sensor qe=10000 tq={750n-tpk} ileak=0
 
 * Channel
 xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 AZ RANGE HIT COUNT5 COUNT4 COUNT3 COUNT2 COUNT1 COUNT0 DISC STROBE VDD VSS piaz_pixel
@@ -33,7 +31,7 @@ set num_threads=1
 save v(clk40) v(az) v(strobe) v(disc) v(hit) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 * Step at most 0.1 ns: near the end of a large hit the STROBE low phase is under 1 ns, and the
 * counter's gated clock is then about 0.5 ns wide
-tran 0.1n 2150n
+tran 0.1n 1050n
 wrdata channel.dat v(clk40) v(az) v(strobe) v(disc) v(hit) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .endc
 .end
