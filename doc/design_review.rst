@@ -36,17 +36,19 @@ First review of the plan
      - serious
      - A busy flag in piaz_osc blocks CLK40 starts while the loop runs. The start pulse has a fixed
        width.
-     - fast bench, charge arrival swept over five points of one loop period at tt, ss and ff
+     - fast bench, charge arrival swept in eight steps over one loop period measured at each of
+       tt, ss and ff
    * - R4
      - DISC is sampled by the edge that changes it, so the first or last decision can be lost.
      - serious
      - The counter counts on the falling edge of STROBE while the output latch holds DISC.
-     - channel bench. The flow's setup and hold rows are not built yet.
+     - channel and channel_fast benches. The flow's setup and hold rows are not built yet.
    * - R5
      - The stored threshold leaks through minimum off switches at ff and 60 C within an orbit.
      - serious
      - Switches on floating nodes are long-channel.
-     - not yet covered: the hold bench is not built yet
+     - hold bench: the stored threshold at the latch input over a whole orbit of 89.1 us at ff and
+       60 C with the clock stopped (row hold, at most 50 e-); make orbit reruns it with a 2 ns step
    * - R6
      - The switch sequence is shorter than the preamplifier settling, so input-switch injection is
        only partly stored.
@@ -66,8 +68,9 @@ First review of the plan
      - A RANGE change unbalances the Krummenacher loop.
      - serious
      - The compensation mirror switches with RANGE in the ratio of the Krummenacher tail.
-     - startup and stability benches at tt, ss and ff, and the block bench
-       benches/blocks/csa_range.sp run by hand at tt. The range bench is not built yet.
+     - range bench: RANGE toggled both ways with 0 and 5 nA, a baseline phase one orbit later, then
+       drift and false hits (rows range_drift and range_false_hits) at tt, ss and ff; startup and
+       stability benches
    * - R9
      - The dispersion budget does not close with a 10 mV latch offset and a gain of 6.
      - serious
@@ -92,6 +95,9 @@ First review of the plan
 Second review of the plan
 -------------------------
 
+The IDs of this review were S1 to S5 in earlier versions of this file; they are C1 to C5 now, so
+that S1 to S5 name the review of the changes after the first cut below.
+
 A second reading of the plan and the specification, again without simulation, found the cases
 below. Each was checked against the first-cut circuit with the shortest run that shows it.
 
@@ -104,7 +110,7 @@ below. Each was checked against the first-cut circuit with the shortest run that
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - C1
      - Auto-zero stores the CSA's instantaneous noise on CAC when the input switches open, and a hit
        later carries independent noise, so the two add in quadrature. A noise figure from .noise
        alone misses this term.
@@ -113,7 +119,7 @@ below. Each was checked against the first-cut circuit with the shortest run that
        signal at the strobe, as a sampled term of the ENC estimate. The input reset is not made
        resistive, so the term is counted in full.
      - noise bench (enc row at tt, ss and ff)
-   * - S2
+   * - C2
      - A fast-range hit shorter than one CLK40 period is counted but never flagged, because the flop
        that would raise HIT samples after busy has cleared.
      - serious
@@ -121,13 +127,15 @@ below. Each was checked against the first-cut circuit with the shortest run that
        HIT high for at least one cycle.
      - channel bench, a 4 ke- hit in the fast range whose burst is shorter than one CLK40 period,
        and a 3 ke- hit in each range, at tt, ss and ff
-   * - S3
+   * - C3
      - A hit just before the baseline phase leaves signal on CSA_OUT that CAC stores as baseline,
        and the threshold stands far too high for a whole orbit.
      - serious
-     - Not built. AZ must fall at least 2 us after the last possible hit, which the abort gap allows.
-     - not yet covered: the channel case with a 20 ke- hit just before AZ rises is not built
-   * - S4
+     - AZ must fall at least 2 us after the last possible hit, which the abort gap allows. The rule
+       is in the port table.
+     - late_hit bench: a 20 ke- hit 50 ns before AZ rises, AZ falling 2 us after it, in both ranges
+       (rows late_hit_shift and late_hit_false_hits) at tt, ss and ff
+   * - C4
      - One lost latch decision leaves busy set, so every later CLK40 start is blocked and the fast
        range is dead until the next baseline phase.
      - serious
@@ -135,9 +143,177 @@ below. Each was checked against the first-cut circuit with the shortest run that
        piaz_osc clears busy on BUSY_CLR and on STROBE_EN low.
      - logic block bench with one suppressed decision (benches/blocks/piaz_logic_fast.sp, run at tt
        by hand, not in CI); the case is not run with the transistor oscillator
-   * - S5
+   * - C5
      - COUNT is overwritten at the first decision of a new hit while HIT is still low, when a reader
        takes it as valid.
      - serious
      - COUNT is driven from an output register that is loaded at the CLK40 edge where HIT falls.
      - channel bench (COUNT unchanged while HIT is low before each hit)
+
+Review of the changes after the first cut
+-----------------------------------------
+
+A third reading, of the changes planned after the first cut against its netlists and sign-off
+logs, again by hand, found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A faster preamplifier cannot remove the latch kickback (0.12 V at the latch input), so 3 to
+       4 mV would remain at the next strobe, about 200 e- of hysteresis.
+     - serious
+     - Measured first. The large kick appears only far from balance, where the unbalanced input
+       pair changes its gate charge, and points towards zero. Near the threshold about 1 mV
+       remains, so no neutralising capacitors were added.
+     - benches/blocks/disc_hysteresis.sp, a slow ramp through the threshold and back, run by hand
+       on the schematic: 13 e- at tt and 8 e- at ss (limit for a fix at the source: 150 e-). Not
+       rerun on the extracted core, and not in CI.
+   * - S2
+     - Twice the fast-range input current leaves the Krummenacher loop near 51 deg at ff.
+     - serious
+     - The fold node lacked headroom, so more current barely raised the loop gain. A low-Vt output
+       cascode gives the source units headroom, RANGE adds 22 source and 20 load units (about
+       12 uA of input current), and the Krummenacher pair is a low-Vt 0.42/1 device.
+     - stability bench with piaz_disc itself as the load, krummenacher_stability row at tt, ss
+       and ff, and the undershoot after 10 ke- printed beside it
+   * - S3
+     - The CI budget was half of what was measured.
+     - serious
+     - Block benches start with a 100 ns baseline phase and bracket their searches; the channel
+       bench is split by range and the fast range again in two decks that run side by side; the
+       hold bench runs a whole orbit at a 20 ns step in seconds.
+     - CI wall time and CPU minutes in the README
+   * - S4
+     - The idle power had 0.3 uW of margin and no plan to win 2 uW.
+     - serious
+     - A per-block breakdown was measured and piaz_tot's clocking cut (2.24 uW won before
+       drawing, 29.45 uW). The drawn core then added switched wiring, and the power row misses.
+     - benches/blocks/power_breakdown.sp (by hand, schematic); power row on the extracted core
+   * - S5
+     - Wire loads moved up a level cannot reach nets inside an undrawn cell.
+     - medium
+     - piaz_csa, piaz_bias and piaz_inj keep their internal estimates. The drawn core's leaves carry
+       none, and extraction gives them.
+     - every row, with piaz_disc extracted; LVS of piaz_disc
+
+Repairs after the first cut
+---------------------------
+
+These cases were found by reading the first cut's netlists, benches and logic, and by its
+waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The BUSY_CLR watchdog fired inside healthy fast bursts, because it waited no longer than
+       its echo's synchroniser.
+     - serious
+     - The watchdog waits three CLK40 cycles (WATCH_CYCLES).
+     - tests/logic/tb_piaz_logic.sv (BUSY_CLR low in every healthy burst), run by make test on the
+       RTL and on the gates; 20 ke- fast hit in the channel_fast_edge bench
+   * - F2
+     - Both fast-range misses were blamed on the power row, which is the slow range.
+     - serious
+     - See S2. The fast range spends its own current, printed beside the power row.
+     - krummenacher_stability and tot_fast rows at tt, ss and ff; power.supply_fast_uw
+   * - F3
+     - The fast bench swept the arrival over 3.2 ns, less than the 5.3 ns loop period at ss.
+     - minor
+     - The first run measures the period at the corner and seven more step by an eighth of it.
+     - fast bench
+   * - F4
+     - The threshold searches never checked their bracket, so a stuck DISC reported a threshold.
+     - serious
+     - Both ends are simulated first, and no threshold is printed when they do not bracket it.
+     - threshold, dispersion and leakage benches
+   * - F5
+     - Cf is two units in series whose middle node is held only by leakage.
+     - serious
+     - Kept with numbers (doc/failures/csa-floating-cf-node.md): one unit halves the signal per
+       electron and put the fast ToT at 109.9 ns at ss.
+     - hold bench (CF_MID drift over an orbit printed); CF_MID at 20 ke- at the ff, 1.62 V, 60 C
+       crossing by hand
+   * - F6
+     - Cross-coupled preamplifier loads at 0.82 of the diodes made the gain follow mismatch.
+     - serious
+     - Identical load units, two diodes and one cross-coupled a side (ratio 0.5), gain about 10.
+     - dispersion row (30 samples); benches/blocks/disc_offset_mm.sp at ss by hand (stored offset
+       sigma 56 mV, worst 115 mV, inside the linear range of -185 to +200 mV)
+   * - F7
+     - The stability bench loaded CSA_OUT with stand-in capacitors.
+     - medium
+     - It loads CSA_OUT with piaz_disc, switches open.
+     - stability bench
+   * - F8
+     - The noise bench held preamplifier and latch nodes with 10 GOhm during its transient too.
+     - minor
+     - The resistors are kept to the .noise pass.
+     - noise bench
+   * - F9
+     - The 3 ke- hit after the near-edge baseline phase was left out of function_ok.
+     - serious
+     - Every hit window of a deck is judged, and the windows are read from the deck.
+     - tests/channel.test (a hit window with no decision fails); channel, channel_fast and
+       channel_fast_edge benches
+   * - F10
+     - The kT/C terms used fixed capacitances.
+     - minor
+     - They are taken from the corner.
+     - noise bench, tests/enc.test
+   * - F11
+     - The S-curve fit that the specification asks for was not listed.
+     - minor
+     - Listed in signoff/pending.
+     - not yet covered
+   * - F12
+     - After 10 ke- in the fast range CSA_OUT undershot its baseline by about 45 mV for 50 ns.
+     - serious
+     - See S2.
+     - stability bench prints the undershoot after 10 ke- in both ranges
+   * - F13
+     - The threshold step was still settling when strobing started, and the latch kicked back.
+     - serious
+     - The sequencer waits four cycles (SETTLE_CYCLES) from the threshold step to strobe release;
+       84 ns to 2% at tt. Kickback: see S1.
+     - benches/blocks/disc_settle.sp by hand; the testbench runs piaz_seq with 1, 4 and 8 cycles
+   * - F14
+     - CI took twice its budget with one long thread.
+     - serious
+     - See S3.
+     - README
+   * - F15
+     - The idle power was 5.7 uW over the plan.
+     - serious
+     - See S4.
+     - power row
+   * - F16
+     - A hit just before a baseline phase, a range change and the hold over an orbit had no bench.
+     - serious
+     - late_hit, range and hold benches with rows of the project's configuration.
+     - rows late_hit_shift, late_hit_false_hits, range_drift, range_false_hits, hold
+   * - F17
+     - The benches' own supply parameter overrode the corner's until their first reset, so decks
+       that simulate before a reset ran at 1.8 V at ss and ff.
+     - serious
+     - No bench defines vdd. The first cut's channel and power figures at ss and ff came from
+       1.8 V and are void.
+     - every bench; the noise bench prints the supply of its transient
+   * - F18
+     - The drawn core moved the threshold to 2531 e- at 0.13 V.
+     - serious
+     - The pin is set to 0.055 V for 1500 e- at tt on the extracted core.
+     - threshold rows at tt, ss and ff on the extracted core

@@ -68,8 +68,11 @@ every failure is on the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and runs the whole channel at typical, printing HIT and COUNT for 10 ke- in both ranges |
-| `make test` | builds everything, runs the Tcl measurement tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | builds the netlists and runs the whole channel at typical through one baseline phase and one 10 ke- hit, both ranges at once, printing the hit window and COUNT of each |
+| `make test` | builds everything, runs the Tcl measurement tests and the logic testbench on the RTL and on the gates, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout` | draws piaz_disc in Magic from `layout/piaz_disc.tcl` into `build/layout/` |
+| `make crossings` | runs the block benches at the crossings of the supply, temperature and process ranges and writes `doc/crossings.md` (outside CI) |
+| `make orbit` | reruns the hold bench over a whole orbit at ff with a 2 ns step (outside CI) |
 | `signoff sim signoff/piaz.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 `.ci/run` installs the Debian packages it uses, checks the tools of the machine image and runs
@@ -79,7 +82,10 @@ The sign-off configuration `signoff/piaz.toml` includes the locked limits and li
 cells piaz_csa, piaz_bias, piaz_inj and piaz_disc in its library. The logic is not listed: the
 netlists that `make` synthesises into `build/logic/` are `.include`d by `spice/piaz_pixel.spice`, and
 `signoff` supplies the kit's sky130_fd_sc_hd transistor netlists for their cells. The schematics in
-`xschem/` are drawn by the scripts in `scripts/schematics/` (`make schematics`).
+`xschem/` are the sources: you edit them in xschem, and each device carries the reason for its size
+in a note beside it. `signoff/piaz_disc.toml` signs off the drawn core alone, extracted, and
+`signoff/demo/` and `signoff/crossings/` hold the configurations behind `make` and `make crossings`,
+which CI does not run.
 
 `.ci/run` took 1068 s (17.8 minutes) of wall time on a clean clone of commit 336d912 on an 8-core
 machine, most of it the channel bench, which simulates the logic at transistor level for 3.15 us in
@@ -90,28 +96,35 @@ each range at three corners. It was not timed on a 2-core machine.
 ### Signal path
 
 The sensor collects electrons, so the CSA output rises from a baseline near 0.4 V. The CSA is a
-single-ended folded cascode with an NMOS input device (3.9 uA) and a feedback capacitor Cf of two MIM
-unit cells in series (about 4.6 fF, 30 uV/e- at the peak). A Krummenacher pair discharges Cf at
-IKRUM/2 and compensates up to 5 nA of sensor leakage. IKRUM is 15 nA in the slow range and 60 nA in
-the fast range, switched inside piaz_csa together with the compensation mirror, so a range change
-leaves the loop balanced.
+single-ended folded cascode with an NMOS input device and a feedback capacitor Cf of two MIM unit
+cells in series (about 4.2 fF with the middle node's parasitics). The input branch carries about
+4 uA in the slow range, and RANGE switches in 22 more source units for about 12 uA in the fast
+range. A low-Vt output cascode keeps the fold node's current sources out of triode. A Krummenacher
+pair discharges Cf at IKRUM/2 and compensates up to 5 nA of sensor leakage. IKRUM is 15 nA in the
+slow range and 60 nA in the fast range, switched inside piaz_csa together with the compensation
+mirror, so a range change leaves the loop balanced.
 
-The preamplifier couples CSA_OUT through CAC (four unit cells) into a differential pair with
-diode-connected and cross-coupled PMOS loads. Its reference input carries a matching dummy CAC, and
-the threshold capacitor Cth (one unit cell) steps its bottom plate from VSS to VTH after auto-zero.
-The output offset is stored on Caz (five unit cells a side). Cf, Cth, CAC and Cinj are built from
-one 2 x 2 um cap_mim_m3_1 cell, so their ratios hold over the capacitor corners.
+The preamplifier couples CSA_OUT through CAC (four unit cells) into a differential pair loaded by
+identical long-channel PMOS units, two diode-connected and one cross-coupled a side, so that the
+cross-coupled share is exactly half and the gain is about 10. RANGE adds a second tail unit in the
+fast range. Its reference input carries a matching dummy CAC, and the threshold capacitor Cth (one
+unit cell) steps its bottom plate from VSS to VTH after auto-zero. The output offset is stored on
+Caz (five unit cells a side). Cf, Cth, CAC and Cinj are built from one 2 x 2 um cap_mim_m3_1 cell,
+so their ratios hold over the capacitor corners.
 
 The latch is a StrongARM stage with an SR output latch that holds DISC while STROBE is low. In the
 slow range STROBE follows CLK40. In the fast range a CLK40 edge fires a start pulse and sets busy,
 each above decision returns through a current-starved inverter pair as the next strobe, and a below
-decision clears busy. CLK40 starts are blocked while busy.
+decision clears busy. CLK40 starts are blocked while busy. The oscillator's glue logic is kit
+standard cells, while the starved pair, the strobe driver and the start one-shot's delay chain are
+custom transistors.
 
 ### Baseline phase and logic
 
 AZ runs once an orbit. piaz_seq synchronises it to CLK40, opens the input reset switches, four
-cycles later the latch-side switches, one cycle later steps the threshold, and two cycles later
-releases strobing and the logic together. piaz_tot counts above decisions on the falling edge of
+cycles later the latch-side switches, one cycle later steps the threshold, and four cycles later
+releases strobing and the logic together, once the threshold step has settled to within 2% at the
+latch input (84 ns at tt in benches/blocks/disc_settle.sp). piaz_tot counts above decisions on the falling edge of
 STROBE, enabled by DISC through a clock gate, and saturates at 63. HIT is raised in the CLK40 domain
 for at least one cycle per hit, COUNT is loaded into an output register where HIT falls, and a
 watchdog pulses BUSY_CLR when busy stays set with no strobe.
@@ -119,8 +132,9 @@ watchdog pulses BUSY_CLR when busy stays set with no strobe.
 ### Threshold setting
 
 The threshold is VTH times the Cth to CAC ratio at the preamplifier input, referred to the input
-through the CSA gain and the shaping at the strobe. With the pin at 0.13 V the threshold is near
-1500 e- at typical. The pin is held at that voltage at every corner.
+through the CSA gain and the shaping at the strobe. On the extracted core the pin is set to 0.055 V
+for 1500 e- at typical, and held at that voltage at every corner. The wiring of the drawn core
+loads the preamplifier, so the threshold is not proportional to VTH: 0.13 V gives about 2530 e-.
 
 ### Ports
 
@@ -129,11 +143,11 @@ through the CSA gain and the shaping at the strobe. With the pin at 0.13 V the t
 | IN | analog in | sensor bump, 100 fF, up to 5 nA of leakage drawn from the node |
 | VDD, VSS | supply | 1.62 to 1.98 V, -30 to 60 C |
 | IREF | analog in | 1 uA into the pin from a source at VDD |
-| VTH | analog in | threshold voltage, 0.13 V for 1500 e- at typical |
+| VTH | analog in | threshold voltage, 0.055 V for 1500 e- at typical on the extracted core |
 | VCAL_HI, VCAL_LO | analog in | calibration levels of the injection step |
 | INJ | digital in | injection strobe; high steps Cinj down and injects electrons |
 | CLK40 | digital in | 40 MHz clock |
-| AZ | digital in | baseline phase, asynchronous to CLK40, at least 250 ns once an orbit |
+| AZ | digital in | baseline phase, asynchronous to CLK40, at least 250 ns once an orbit; AZ must fall at least 2 us after the last possible hit |
 | RANGE | digital in | 0 slow (strobed by CLK40, IKRUM 15 nA), 1 fast (local oscillator, IKRUM 60 nA) |
 | HIT | digital out | rises at the CLK40 edge after the first above decision, high for at least one cycle |
 | COUNT[5:0] | digital out | above decisions of the last hit, saturating at 63, valid while HIT is low |
