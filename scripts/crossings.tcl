@@ -70,7 +70,7 @@ puts $handle "The block benches ran once at the crossings of the specification's
 puts $handle "process ranges, outside CI, with `make crossings` (scripts/crossings.tcl), with piaz_disc extracted"
 puts $handle "from its layout and the other blocks as schematic netlists, on"
 puts $handle "[clock format [clock seconds] -format %Y-%m-%d -gmt 1] from commit [exec git rev-parse --short HEAD]"
-puts $handle "([expr {[exec git status --porcelain] eq {} ? {clean tree} : {with uncommitted changes}}]). The run took $elapsed s."
+puts $handle "([expr {[exec git status --porcelain -- . :!$report] eq {} ? {clean tree} : {with uncommitted changes}}]). The run took $elapsed s."
 puts $handle "Every figure that a bench printed is listed, failures too. An empty cell means that the run gave"
 puts $handle "no figure, which is a failure of that run. This file is written by scripts/crossings.tcl;"
 puts $handle "the status column is signoff's own wording for a design run.\n"
