@@ -33,3 +33,6 @@ The slow range keeps its currents. The fast range draws about 11 uA more from VD
 
 ## Open
 With the lvt cascode, FOLD follows VCP plus the lvt threshold, while VCP comes from a pfet_01v8 diode. At the crossing of the ff process with a 1.62 V supply (60 C, cap low), FOLD sits at 0.80 V in the slow range and 0.97 V in the fast range. A 20 ke- pulse then reaches 0.58 V instead of about 0.69 V in the slow range and clips near 0.59 V absolute in the fast range. A gate bias for M3 that tracks the lvt threshold would fix this. The crossing is not a sign-off corner, and it stays on the list of crossings to close.
+
+## With the drawn core as the load
+The whole signoff run with the extracted piaz_disc on CSA_OUT gives 62.5 deg at tt, 66.3 deg at ss and 58.5 deg at ff in the fast range, against 63.9 deg at ff with the schematic core. The extracted wiring on CSA_OUT and on the preamplifier input adds to the load that the loop sees. At the crossings, ff devices with 1.62 V and 60 C and ss devices with res and cap low give 58.8 and 56.0 deg (doc/crossings.md). The row stays on the pending list.
