@@ -317,3 +317,30 @@ waveforms.
      - serious
      - The pin is set to 0.055 V for 1500 e- at tt on the extracted core.
      - threshold rows at tt, ss and ff on the extracted core
+   * - F19
+     - No block had been run at the crossings of the ranges.
+     - medium
+     - make crossings runs the block benches at five crossings and writes doc/crossings.md.
+     - doc/crossings.md; the fast-range Krummenacher margin misses at two crossings and is listed
+       in signoff/pending
+   * - F20
+     - The xschem files were drawn by generators with a label on every pin, so no schematic could
+       be followed, and sizes lived in four files.
+     - medium
+     - The generators are retired and the .sch files are the sources. piaz_preamp, piaz_latch and
+       piaz_osc are redrawn as wired schematics; piaz_csa, piaz_bias and piaz_inj keep their
+       labelled layout with a note beside each device.
+     - LVS of piaz_disc against its schematics
+   * - F21
+     - The discriminator core was not drawn.
+     - serious
+     - layout/piaz_disc.tcl draws it with common-centroid input pairs, a matched MIM array with a
+       dummy ring and a substrate ring. It is 37.9 x 103.0 um, over the plan's 30 x 30 um.
+     - signoff/piaz_disc.toml (DRC, LVS, extraction, osc_frequency); every bench of
+       signoff/piaz.toml simulates the extracted core
+   * - F22
+     - No planted fault existed.
+     - medium
+     - A circuit fault (the second Cf unit of piaz_csa wired to IN) and a layout fault (the
+       latch's inner input pair crossed), each a patch applied to a copy.
+     - faults of signoff/piaz.toml (detect_2000e) and signoff/piaz_disc.toml (lvs)

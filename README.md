@@ -17,47 +17,65 @@ trim DAC.
 
 ## Results
 
-Every figure below is from the schematic: the xschem leaf cells and the SPICE levels above them,
-simulated in ngspice with junction areas and estimated wire loads, with the logic as the kit's
-transistor netlists in the channel and power benches. No layout is drawn yet. The figures come from
-the whole `signoff run signoff/piaz.toml` that `.ci/run` made in a clean clone of commit 336d912 on
-an 8-core machine, whose figures equal those of the run at commit b6bd793 before the channel bench
-gained its third baseline phase. Each row names its bench in `benches/`.
+Every figure below comes from transistors: the drawn piaz_disc extracted from its layout
+(capacitance only), piaz_csa, piaz_bias and piaz_inj as xschem schematics with junction areas and
+estimated internal wire loads, and the logic as the kit's transistor netlists in the channel and
+power benches. The figures are from the whole `signoff run` of `signoff/piaz.toml` and
+`signoff/piaz_disc.toml` that CI_RUN_NAME made on an 8-core machine. Each row names its bench in
+`benches/`. Rows marked as the project's are not in the specification's locked limits.
 
 | row (bench) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| detect_2000e_typical (threshold) | at least 1 hit | 1 | | | met |
-| reject_1000e_typical (threshold) | at most 0 hits | 0 | | | met |
-| detect_2000e (threshold) | at least 1 hit | 1 | 1 | 1 | met |
-| reject_1000e (threshold) | at most 0 hits | 0 | 0 | 0 | met |
-| function_typical (channel) | pass | pass | | | met |
-| function (channel) | pass | pass | pass | pass | met |
-| enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 161.8 | 152.7 | 192.3 | met |
-| dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 117.9 | | | met |
-| tot_fast (fast) | at most 90 ns | 80.8 | 90.6 | 77.4 | unmet at ss, pending |
-| osc_frequency (fast), schematic until piaz_disc is drawn | 160 to 320 MHz | 281 | 187 | 309.6 | met on the schematic |
-| power (power) | at most 32 uW | 31.7 | | | met |
-| csa_stability (stability) | at least 60 deg | 69.8 | 71.3 | 68.3 | met |
-| krummenacher_stability (stability) | at least 60 deg | 42.9 | 45.3 | 35.0 | unmet in the fast range, pending |
-| startup (startup) | at most 80 us | 34.1 | 38.0 | 30.6 | met |
-| leakage_shift (leakage), stretch | at most 100 e- | 0 | 29.7 | 29.7 | met, bisection step 30 e- |
+| detect_2000e_typical, detect_2000e (threshold) | at least 1 hit | 1 | 1 | 1 | met |
+| reject_1000e_typical, reject_1000e (threshold) | at most 0 hits | 0 | 0 | 0 | met |
+| function_typical, function (channel, slow range) | pass | pass | pass | pass | met |
+| function_fast_typical, function_fast (channel_fast, 10 ke-), project's | pass | pass | pass | pass | met |
+| function_fast_short (channel_fast_short, 4 ke-), project's | pass | FAST_SHORT | | | |
+| function_fast_edge (channel_fast_edge, 3 and 20 ke-), project's | pass | pass | pass | fail | unmet at ff, pending |
+| enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 136.3 | 113.2 | 144.5 | met |
+| dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 115.1 | | | met |
+| tot_fast (fast) | at most 90 ns | 81.8 | 78.1 | 84.2 | met |
+| osc_frequency (fast), both configurations | 160 to 320 MHz | 255.8 | 175.6 | 285.9 | met |
+| power (power) | at most 32 uW | 38.5 | | | unmet, pending |
+| csa_stability (stability) | at least 60 deg | 87.8 | 87.7 | 91.4 | met |
+| krummenacher_stability (stability) | at least 60 deg | 62.5 | 66.3 | 58.5 | unmet at ff, pending |
+| startup (startup) | at most 80 us | 34.3 | 58.1 | 30.8 | met |
+| leakage_shift (leakage), stretch | at most 100 e- | 31.3 | 31.2 | 31.3 | met, bisection step 31 e- |
+| hold (hold), over one orbit, project's | at most 50 e- | | | 14.7 | met |
+| late_hit_shift (late_hit), project's | at most 50 e- | 143.5 | 131.5 | 110.0 | unmet, pending |
+| late_hit_false_hits (late_hit), project's | 0 | 1 | 1 | 1 | unmet, pending |
+| range_drift (range), project's | at most 40 e- | 104.9 | 140.3 | 76.2 | unmet, pending |
+| range_false_hits (range), project's | 0 runs | 0 | 2 | 0 | unmet at ss, pending |
 | model_agreement, inl_slow, inl_fast (model) | | | | | not built |
-| logic_bench, logic_reset, flow rows (logic, flow) | | | | | not built |
+| logic_bench, logic_reset, flow rows (logic, flow) | | | | | not built as sign-off benches |
+
+The drawn core alone (`signoff/piaz_disc.toml`) is DRC-clean in the kit's KLayout deck and in
+Magic's full rules, matches its schematic in netgen (166 devices, 17 ports), holds 426 fF of
+extracted wiring and measures 37.9 x 103.0 um (3939 um2). Its planted layout fault is caught by
+LVS, and the planted circuit fault of `signoff/piaz.toml` by the detect_2000e row. The picture
+below is written by scripts/layout_png.py (`make layout-png`) from the GDS that `make layout` builds.
+
+![layout of piaz_disc](doc/piaz_disc_layout.png)
 
 Figures printed beside the rows by the same run:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| threshold with VTH at 0.13 V (threshold bench) | 1521 e- | 1729 e- | 1284 e- |
-| threshold sigma before compensation, 30 samples (dispersion bench, output offset added back) | 1087 e- | | |
-| ENC from .noise alone, slow range (noise bench) | 99 e- | 87 e- | 137 e- |
-| ENC estimate in the fast range (noise bench) | 240 e- | 218 e- | 292 e- |
-| fast-range count for 10 ke-, over the arrival sweep (fast bench) | 20 to 21 | 15 to 16 | 21 to 22 |
-| slow-range count for 10 ke- (channel bench) | 10 | 10 | 10 |
+| threshold with VTH at 0.055 V (threshold bench) | 1484 e- | 1453 e- | 1578 e- |
+| threshold before compensation, mean and sigma of 30 samples (dispersion bench, stored offset added back) | 1558 e-, 841 e- | | |
+| ENC from .noise alone, slow range (noise bench) | 92 e- | 75 e- | 91 e- |
+| ENC estimate in the fast range (noise bench) | 186 e- | 179 e- | 207 e- |
+| CSA_OUT undershoot after 10 ke-, slow and fast range (stability bench) | 8.8, 14.6 mV | 7.1, 11.1 mV | 10.0, 19.9 mV |
+| fast-range count for 10 ke-, over the arrival sweep (fast bench) | 17 to 18 | 12 to 13 | 19 to 20 |
+| count for 10 ke-, slow and fast range (channel, channel_fast) | 11, 17 | 11, 12 | 10, 19 |
+| idle power in the fast range (power bench) | 100.6 uW | | |
 
 The ENC estimate adds, in quadrature, the CSA output noise that CAC stores when the input switches
-open (126 e- at tt), and the kT/C of the input nodes and of Caz, to the .noise figure at the latch
-input. ngspice has no periodic noise analysis, so this is an estimate and is labelled as one.
+open and the kT/C of the input nodes and of Caz (with the corner's capacitances) to the .noise
+figure at the latch input. ngspice has no periodic noise analysis, so this is an estimate and is
+labelled as one. The latch hysteresis, 13 e- at tt and 8 e- at ss, comes from
+benches/blocks/disc_hysteresis.sp on the schematic core, run by hand and not in CI. The block
+benches at the crossings of the ranges are in doc/crossings.md.
 
 ## Commands
 
@@ -155,19 +173,22 @@ loads the preamplifier, so the threshold is not proportional to VTH: 0.13 V give
 
 ### What is not built yet
 
-The real-number model, the logic bench and flow, the drawn and extracted piaz_disc, the hold and
-range benches and the planted faults are not built yet. Each stands in `signoff/pending` with its
-reason, together with every row that misses.
+The real-number model, the logic's sign-off benches and its OpenROAD flow, the S-curve fit and the
+model and logic faults are not built yet. Power, the fast-range Krummenacher margin at ff, the small
+fast-range hit at ff after a near-edge baseline phase and the baseline drift after a baseline
+phase miss with the drawn core. Each stands in `signoff/pending` with its figure and reason, and
+each failure has a note in `doc/failures/`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `xschem/` | leaf schematics: piaz_csa, piaz_bias, piaz_inj, piaz_preamp, piaz_latch, piaz_osc |
+| `layout/` | the Magic Tcl script that draws piaz_disc |
 | `spice/` | hand-written levels above them: piaz_disc, piaz_analog (the chain without logic), piaz_pixel (the channel) |
 | `rtl/` | piaz_seq (baseline sequencer) and piaz_tot (ToT counter and hit flag) |
-| `scripts/` | Yosys synthesis, the SPICE pin mapper and the Tcl measurements |
+| `scripts/` | Yosys synthesis, the SPICE pin mapper, the Tcl measurements, the crossings report and the layout picture |
 | `benches/` | the sign-off decks, one per bench, and their shared includes |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tcltest suites; inputs written by the project in `tests/cases/` |
-| `doc/` | the design review table and notes on design failures |
+| `tests/` | tcltest suites, the logic testbench and the planted faults; inputs written by the project in `tests/cases/` |
+| `doc/` | the design review table, the crossings, the logic notes, the layout picture and notes on design failures |
