@@ -31,3 +31,13 @@ The first-cut logic, whose counter clock passed one gate only, counted every dec
 run with those netlists, so the current netlist needs the 0.1 ns step in the fast-range channel.
 `benches/blocks/piaz_logic_fast.sp` now includes a burst whose STROBE is low for only 0.8 ns
 (burst C, `count_fast_9_short_low`).
+
+## With the drawn core
+With the extracted piaz_disc, a 0.25 ns step also failed at ff for smaller hits: the 10 ke- hit of
+channel_fast counted 20 against 19 decisions and the 4 ke- hit of channel_fast_short 5 against 4,
+while tt and ss passed (signoff sim of both decks at tt, ss and ff). The same decks at 0.1 ns pass
+at ff. Every fast-range channel deck therefore runs at 0.1 ns, which makes them the longest benches
+of CI. Whether the extra count is a property of the circuit that a finer step hides, or an
+artefact of the coarse step, was not settled; the clock pulse that the counter receives near the
+end of a burst is a hazard either way, and a wider STROBE low phase in the oscillator would remove
+it.
