@@ -21,7 +21,8 @@ Every figure below comes from transistors: the drawn piaz_disc extracted from it
 (capacitance only), piaz_csa, piaz_bias and piaz_inj as xschem schematics with junction areas and
 estimated internal wire loads, and the logic as the kit's transistor netlists in the channel and
 power benches. The figures are from the whole `signoff run` of `signoff/piaz.toml` and
-`signoff/piaz_disc.toml` that CI_RUN_NAME made on an 8-core machine. Each row names its bench in
+`signoff/piaz_disc.toml` that `.ci/run` made in a clean clone of commit f808c5f on an 8-core machine
+(the commits after it change only documents). Each row names its bench in
 `benches/`. Rows marked as the project's are not in the specification's locked limits.
 
 | row (bench) | limit | tt | ss | ff | status |
@@ -30,7 +31,7 @@ power benches. The figures are from the whole `signoff run` of `signoff/piaz.tom
 | reject_1000e_typical, reject_1000e (threshold) | at most 0 hits | 0 | 0 | 0 | met |
 | function_typical, function (channel, slow range) | pass | pass | pass | pass | met |
 | function_fast_typical, function_fast (channel_fast, 10 ke-), project's | pass | pass | pass | pass | met |
-| function_fast_short (channel_fast_short, 4 ke-), project's | pass | FAST_SHORT | | | |
+| function_fast_short (channel_fast_short, 4 ke-), project's | pass | pass | pass | pass | met |
 | function_fast_edge (channel_fast_edge, 3 and 20 ke-), project's | pass | pass | pass | fail | unmet at ff, pending |
 | enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 136.3 | 113.2 | 144.5 | met |
 | dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 115.1 | | | met |
@@ -105,9 +106,12 @@ in a note beside it. `signoff/piaz_disc.toml` signs off the drawn core alone, ex
 `signoff/demo/` and `signoff/crossings/` hold the configurations behind `make` and `make crossings`,
 which CI does not run.
 
-`.ci/run` took 1068 s (17.8 minutes) of wall time on a clean clone of commit 336d912 on an 8-core
-machine, most of it the channel bench, which simulates the logic at transistor level for 3.15 us in
-each range at three corners. It was not timed on a 2-core machine.
+`.ci/run` took 2069 s (34.5 minutes) of wall time and 218 CPU minutes (user time of `make test`)
+on a clean clone of commit f808c5f on an 8-core machine, against an aim of 30 minutes and a budget
+of 150 CPU minutes, so both are missed. Most of it is the three fast-range channel decks, which
+simulate the logic at transistor level with a 0.1 ns step at three corners (about 100 CPU
+minutes), then the slow-range channel deck and the 30 dispersion samples. It was not timed on a
+2-core machine, where it would take more than 100 minutes and come near CI's limit.
 
 ## Design
 
