@@ -25,9 +25,8 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BU
 set num_threads=1
 save v(disc) v(vdd) v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp_op) v(xdut.xdisc.xpreamp_on)
 
-* Keep the loop state in variables, because each run starts a new plot
-* Judge DISC from 15 ns after strobing starts, because it holds its power-up state until the first
-* decision has settled
+* Keep the loop state in variables, because each run starts a new plot. DISC is judged from
+* 15 ns after strobing starts, because it holds its power-up state until the first decision.
 let from_time = tstrobe + 15n
 set from = "$&from_time"
 let until_time = tedge + 50n

@@ -3,8 +3,8 @@ PIAZ range change followed by a baseline phase one orbit later
 * One orbit later (90.1 us) the clock starts, AZ falls and the sequence runs from the bench, then
 * the channel strobes with no charge for 200 ns before a 2000 e- hit. The drift of CSA_OUT after
 * AZ_IN opens is taken to the input through the CSA peak per electron of that hit, and any decision
-* in the quiet window, from the first strobe on, is a false hit. Both directions run with 0 and 5 nA of sensor leakage; the
-* figures are the worst of the four runs.
+* in the quiet window, from the first strobe on, is a false hit. Both directions run with 0 and
+* 5 nA of sensor leakage; the figures are the worst of the four runs.
 .include benches/include/sensor.inc
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
