@@ -23,6 +23,9 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BU
 
 .control
 set num_threads=1
+
+* Step at most 0.25 ns, which gives the same thresholds as 0.1 ns within one bisection step
+set max_step = 0.25n
 save v(disc) v(vdd) v(xdut.xdisc.latp) v(xdut.xdisc.latn) v(xdut.xdisc.xpreamp_op) v(xdut.xdisc.xpreamp_on)
 
 * Keep the loop state in variables, because each run starts a new plot. DISC is judged from
@@ -42,7 +45,7 @@ set peak_from = "$&peak_from_time"
 alterparam th_on = 0
 alterparam qe = 1000
 reset
-tran 0.1n $until
+tran $max_step $until
 let stored = v(xdut.xdisc.xpreamp_op) - v(xdut.xdisc.xpreamp_on)
 let latch_diff = v(xdut.xdisc.latp) - v(xdut.xdisc.latn)
 meas tran stored_offset find stored at=$stored_at
@@ -56,13 +59,13 @@ set latch_per_e = "$&latch_per_e"
 alterparam th_on = 1
 alterparam qe = 0
 reset
-tran 0.1n $until
+tran $max_step $until
 meas tran disc_end max v(disc) from=$from to=$until
 let below = disc_end lt v(vdd)[0] / 2
 set below = "$&below"
 alterparam qe = 4000
 reset
-tran 0.1n $until
+tran $max_step $until
 meas tran disc_end max v(disc) from=$from to=$until
 let above = disc_end gt v(vdd)[0] / 2
 set above = "$&above"
@@ -78,7 +81,7 @@ if $below = 1
       set middle = "$&middle"
       alterparam qe = $middle
       reset
-      tran 0.1n $until
+      tran $max_step $until
       meas tran disc_bisect max v(disc) from=$from to=$until
       if disc_bisect gt v(vdd)[0] / 2
         set high = $middle

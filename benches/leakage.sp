@@ -23,6 +23,9 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BU
 
 .control
 set num_threads=1
+
+* Step at most 0.25 ns, which gives the same thresholds as 0.1 ns within one bisection step
+set max_step = 0.25n
 save v(disc) v(vdd)
 
 * Keep the loop state in variables, because each run starts a new plot. DISC is judged from
@@ -38,13 +41,13 @@ foreach current 0 5n
   alterparam leak = $current
   alterparam qe = 0
   reset
-  tran 0.1n $until
+  tran $max_step $until
   meas tran disc_end max v(disc) from=$from to=$until
   let below = disc_end lt v(vdd)[0] / 2
   set below = "$&below"
   alterparam qe = 4000
   reset
-  tran 0.1n $until
+  tran $max_step $until
   meas tran disc_end max v(disc) from=$from to=$until
   let above = disc_end gt v(vdd)[0] / 2
   set above = "$&above"
@@ -60,7 +63,7 @@ foreach current 0 5n
         set middle = "$&middle"
         alterparam qe = $middle
         reset
-        tran 0.1n $until
+        tran $max_step $until
         meas tran disc_bisect max v(disc) from=$from to=$until
         if disc_bisect gt v(vdd)[0] / 2
           set high = $middle

@@ -23,6 +23,9 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BU
 
 .control
 set num_threads=1
+
+* Step at most 0.25 ns, which gives the same thresholds as 0.1 ns within one bisection step
+set max_step = 0.25n
 save v(disc) v(vdd)
 
 * Keep the loop state in variables, because each run starts a new plot. DISC is judged from
@@ -35,13 +38,13 @@ set until = "$&until_time"
 * Check the two rows
 alterparam qe = 2000
 reset
-tran 0.1n $until
+tran $max_step $until
 meas tran disc_2000 max v(disc) from=$from to=$until
 let hit = disc_2000 gt v(vdd)[0] / 2
 set hit_2000 = "$&hit"
 alterparam qe = 1000
 reset
-tran 0.1n $until
+tran $max_step $until
 meas tran disc_1000 max v(disc) from=$from to=$until
 let hit = disc_1000 gt v(vdd)[0] / 2
 set hit_1000 = "$&hit"
@@ -57,7 +60,7 @@ if $hit_1000 = 1
   set high = 1000
   alterparam qe = 0
   reset
-  tran 0.1n $until
+  tran $max_step $until
   meas tran disc_end max v(disc) from=$from to=$until
   let below = disc_end lt v(vdd)[0] / 2
   set bracketed = "$&below"
@@ -67,7 +70,7 @@ if $hit_2000 = 0
   set high = 4000
   alterparam qe = 4000
   reset
-  tran 0.1n $until
+  tran $max_step $until
   meas tran disc_end max v(disc) from=$from to=$until
   let above = disc_end gt v(vdd)[0] / 2
   set bracketed = "$&above"
@@ -81,7 +84,7 @@ if $bracketed = 1
     set middle = "$&middle"
     alterparam qe = $middle
     reset
-    tran 0.1n $until
+    tran $max_step $until
     meas tran disc_bisect max v(disc) from=$from to=$until
     if disc_bisect gt v(vdd)[0] / 2
       set high = $middle
