@@ -77,6 +77,8 @@ foreach start 0 1
     alterparam range = $start
     alterparam leak = $current
     reset
+
+    * Step at most 20 ns over the whole orbit; at tt a 2 ns limit gave drifts within 6 e- of it
     tran 2n $end 0 20n
     meas tran csa_open find v(xdut.csa_out) at=$open
     meas tran csa_quiet find v(xdut.csa_out) at=$hit
