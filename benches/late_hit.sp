@@ -1,10 +1,12 @@
 PIAZ late hit just before a baseline phase
 * A 20 ke- charge arrives 50 ns before AZ rises, and AZ falls 2 us after the charge, the earliest
 * the baseline rule allows. The baseline that CAC stores when AZ_IN opens must equal the one that
-* follows. The drift of CSA_OUT from just before that opening to the end of the run is taken to
-* the input through the CSA peak per electron of the late hit itself, and no decision may fire in
-* the quiet window after strobing restarts (DISC still holds the decision made before AZ rose until
-* the first strobe). Both ranges run; the figures are the worse of the two.
+* follows. CSA_OUT is read just before that opening and again 1 ns before the last strobe of the
+* run, because every strobe kicks CSA_OUT through CAC by a few millivolts and the latch sees the
+* level between kicks. The drift is taken to the input through the CSA peak per electron of the
+* late hit itself. No decision may fire in the quiet window, judged from the fall of its first
+* strobe, where piaz_tot takes the decision; until that strobe DISC still holds the decision made
+* before AZ rose. Both ranges run; the figures are the worse of the two.
 .include benches/include/sensor.inc
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
@@ -61,14 +63,17 @@ foreach mode 0 1
   meas tran csa_base find v(xdut.csa_out) at=340n
   meas tran csa_peak max v(xdut.csa_out) from=350n to=400n
   meas tran csa_open find v(xdut.csa_out) at=$open
-  meas tran csa_end find v(xdut.csa_out) at=$end
+  meas tran last_strobe when v(strobe)=$level rise=last
+  let read_time = last_strobe - 1n
+  meas tran csa_end find v(xdut.csa_out) at=$&read_time
   meas tran first_strobe when v(strobe)=$level rise=1 td=$quiet
-  let decided = first_strobe + 2n
+  meas tran first_fall when v(strobe)=$level fall=1 td=$&first_strobe
+  let decided = first_fall
   meas tran disc_quiet max v(disc) from=$&decided to=$end
   let per_e = (csa_peak - csa_base) / 20000
   let shift = abs(csa_end - csa_open) / per_e
   set shift_$mode = "$&shift"
-  echo "range $mode: CSA peak $&csa_peak V over $&csa_base V, drift $&shift e- after AZ_IN opens, DISC $&disc_quiet V in the quiet window"
+  echo "range $mode: read at $&read_time s, first decision at $&decided s, CSA peak $&csa_peak V over $&csa_base V, drift $&shift e- after AZ_IN opens, DISC $&disc_quiet V in the quiet window"
   if disc_quiet gt v(vdd)[0] / 2
     set fired = 1
   end

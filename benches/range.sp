@@ -1,10 +1,12 @@
 PIAZ range change followed by a baseline phase one orbit later
 * RANGE toggles at 1 us with the switches closed and the clock stopped, as outside data taking.
 * One orbit later (90.1 us) the clock starts, AZ falls and the sequence runs from the bench, then
-* the channel strobes with no charge for 200 ns before a 2000 e- hit. The drift of CSA_OUT after
-* AZ_IN opens is taken to the input through the CSA peak per electron of that hit, and any decision
-* in the quiet window, from the first strobe on, is a false hit. Both directions run with 0 and
-* 5 nA of sensor leakage; the figures are the worst of the four runs.
+* the channel strobes with no charge for 200 ns before a 2000 e- hit. CSA_OUT is read just before
+* AZ_IN opens and again 1 ns before the last strobe ahead of the hit, between the kicks that the
+* strobes give it through CAC, and the drift is taken to the input through the CSA peak per
+* electron of that hit. Any decision in the quiet window, judged from the fall of its first strobe
+* (where piaz_tot takes the decision), is a false hit. Both directions run with 0 and 5 nA of
+* sensor leakage; the figures are the worst of the four runs.
 .include benches/include/sensor.inc
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
@@ -78,20 +80,23 @@ foreach start 0 1
     alterparam leak = $current
     reset
 
-    * Step at most 20 ns over the whole orbit; at tt a 2 ns limit gave drifts within 6 e- of it
+    * Step at most 20 ns over the whole orbit; at tt a 2 ns limit gave drifts within 7 e- of it
     tran 2n $end 0 20n
     meas tran csa_open find v(xdut.csa_out) at=$open
-    meas tran csa_quiet find v(xdut.csa_out) at=$hit
+    meas tran last_strobe when v(strobe)=$level rise=last from=$quiet to=$hit
+    let read_time = last_strobe - 1n
+    meas tran csa_quiet find v(xdut.csa_out) at=$&read_time
     meas tran csa_peak max v(xdut.csa_out) from=$hit to=$end
     meas tran first_strobe when v(strobe)=$level rise=1 td=$quiet
-    let decided = first_strobe + 2n
+    meas tran first_fall when v(strobe)=$level fall=1 td=$&first_strobe
+    let decided = first_fall
     meas tran disc_quiet max v(disc) from=$&decided to=$hit
     let per_e = (csa_peak - csa_quiet) / 2000
     let drift = abs(csa_quiet - csa_open) / per_e
     if drift gt $worst
       set worst = "$&drift"
     end
-    echo "from range $start with $current leakage: drift $&drift e- after AZ_IN opens, DISC $&disc_quiet V in the quiet window"
+    echo "from range $start with $current leakage: read at $&read_time s, first decision at $&decided s, drift $&drift e- after AZ_IN opens, DISC $&disc_quiet V in the quiet window"
     if disc_quiet gt v(vdd)[0] / 2
       let fired = $fired + 1
       set fired = "$&fired"
