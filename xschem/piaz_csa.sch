@@ -41,7 +41,7 @@ N 220 130 220 160 {lab=VSS}
 C {devices/lab_pin.sym} 220 160 1 0 {name=l3 sig_type=std_logic lab=VSS}
 N 220 100 250 100 {lab=VSS}
 C {devices/lab_pin.sym} 250 100 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {input device, W 8 um: near weak inversion at 4 uA, 12 uA in the fast range} 140 175 0 0 0.2 0.2 {}
+T {input device, W 8 um: near weak inversion at 4 uA, about 28 uA in the fast range} 140 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 100 0 0 {name=M2
 L=2
 W=1
@@ -66,7 +66,7 @@ N 480 100 510 100 {lab=VDD}
 C {devices/lab_pin.sym} 510 100 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {9 bias units, 4.5 uA: 4 uA input plus 0.5 uA output branch} 400 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 100 0 0 {name=M28
-L=20
+L=11
 W=0.42
 nf=1
 mult=1
@@ -87,7 +87,7 @@ N 740 70 740 40 {lab=VBP_F}
 C {devices/lab_pin.sym} 740 40 3 0 {name=l11 sig_type=std_logic lab=VBP_F}
 N 740 100 770 100 {lab=VBP}
 C {devices/lab_pin.sym} 770 100 0 0 {name=l12 sig_type=std_logic lab=VBP}
-T {MOS resistor, a few MOhm, filters the mirror noise of the bias units} 660 175 0 0 0.2 0.2 {}
+T {MOS resistor, L 11 um: with the gates of all 64 bias units it keeps the filter settling time of 22 fast units} 660 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 100 0 0 {name=M29
 L=5
 W=5
@@ -110,7 +110,7 @@ N 1000 70 1000 40 {lab=VDD}
 C {devices/lab_pin.sym} 1000 40 3 0 {name=l15 sig_type=std_logic lab=VDD}
 N 1000 100 1030 100 {lab=VDD}
 C {devices/lab_pin.sym} 1030 100 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {MOS capacitor, about 200 fF: corner near 100 kHz with the resistor} 920 175 0 0 0.2 0.2 {}
+T {MOS capacitor, about 200 fF: filter capacitance beside the gates of the bias units} 920 175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 100 0 0 {name=M3
 L=0.5
 W=1
@@ -1128,7 +1128,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 1860 0 0 {name=M40
 L=2
 W=1
 nf=1
-mult=22
+mult=55
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1146,7 +1146,7 @@ N 220 1890 220 1920 {lab=FAST_SRC}
 C {devices/lab_pin.sym} 220 1920 1 0 {name=l207 sig_type=std_logic lab=FAST_SRC}
 N 220 1860 250 1860 {lab=VDD}
 C {devices/lab_pin.sym} 250 1860 0 0 {name=l208 sig_type=std_logic lab=VDD}
-T {22 bias units, 11 uA in the fast range: input about 12 uA, output up to 3.5 uA} 140 1935 0 0 0.2 0.2 {}
+T {55 bias units, 27.5 uA in the fast range: Cf loop over 3x the Krummenacher crossover at ff} 140 1935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 1860 0 0 {name=M41
 L=0.15
 W=2
@@ -1169,7 +1169,7 @@ N 480 1890 480 1920 {lab=FOLD}
 C {devices/lab_pin.sym} 480 1920 1 0 {name=l211 sig_type=std_logic lab=FOLD}
 N 480 1860 510 1860 {lab=VDD}
 C {devices/lab_pin.sym} 510 1860 0 0 {name=l212 sig_type=std_logic lab=VDD}
-T {RANGE switch, W 2 um: 11 uA at a few mV} 400 1935 0 0 0.2 0.2 {}
+T {RANGE switch, W 2 um: 27.5 uA at 0.1 V, the units keep their current} 400 1935 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 1860 0 0 {name=M42
 L=4
 W=1
