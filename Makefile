@@ -32,10 +32,19 @@ channel: build
 # Run the measurement tests, then every sign-off configuration
 test: build tcltest signoff
 
+# The configurations run at once, each into its own log, which is printed when all have ended
 signoff: build
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config (log build/logs/signoff-$$name.log)"; \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/logs/signoff-$$name.log; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
