@@ -1237,3 +1237,60 @@ N 1500 1890 1500 1920 {lab=VSS}
 C {devices/lab_pin.sym} 1500 1920 1 0 {name=l224 sig_type=std_logic lab=VSS}
 T {wire, local net} 1520 1925 0 0 0.2 0.2 {}
 T {Wire loads are estimates until layout: 2 fF on the long nets (IN, CSA_OUT, FOLD, COMP), 1 fF on local nets, 0.5 fF between a unit and its switch} 0 1120 0 0 0.3 0.3 {}
+T {Slow range: extra COMP filter capacitance switched in by RANGE_N} 0 2000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2120 0 0 {name=M44
+L=6
+W=12
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 180 2120 150 2120 {lab=COMP}
+C {devices/lab_pin.sym} 150 2120 0 1 {name=l225 sig_type=std_logic lab=COMP}
+N 220 2090 220 2060 {lab=COMP_SW}
+C {devices/lab_pin.sym} 220 2060 3 0 {name=l226 sig_type=std_logic lab=COMP_SW}
+N 220 2150 220 2180 {lab=COMP_SW}
+C {devices/lab_pin.sym} 220 2180 1 0 {name=l227 sig_type=std_logic lab=COMP_SW}
+N 220 2120 250 2120 {lab=COMP_SW}
+C {devices/lab_pin.sym} 250 2120 0 0 {name=l228 sig_type=std_logic lab=COMP_SW}
+T {MOS capacitor, 12 x 6 um: twice M26, so a large hit moves COMP less; more slows start-up} 140 2195 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2120 0 0 {name=M45
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 700 2120 670 2120 {lab=RANGE_N}
+C {devices/lab_pin.sym} 670 2120 0 1 {name=l229 sig_type=std_logic lab=RANGE_N}
+N 740 2090 740 2060 {lab=COMP_SW}
+C {devices/lab_pin.sym} 740 2060 3 0 {name=l230 sig_type=std_logic lab=COMP_SW}
+N 740 2150 740 2180 {lab=VSS}
+C {devices/lab_pin.sym} 740 2180 1 0 {name=l231 sig_type=std_logic lab=VSS}
+N 740 2120 770 2120 {lab=VSS}
+C {devices/lab_pin.sym} 770 2120 0 0 {name=l232 sig_type=std_logic lab=VSS}
+T {RANGE_N switch, minimum size: off in the fast range, where COMP must stay fast} 640 2195 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1240 2120 0 0 {name=C29
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+N 1240 2090 1240 2060 {lab=COMP_SW}
+C {devices/lab_pin.sym} 1240 2060 3 0 {name=l233 sig_type=std_logic lab=COMP_SW}
+N 1240 2150 1240 2180 {lab=VSS}
+C {devices/lab_pin.sym} 1240 2180 1 0 {name=l234 sig_type=std_logic lab=VSS}
+T {wire, local net} 1260 2185 0 0 0.2 0.2 {}

@@ -48,5 +48,37 @@ The COMP recovery can be seen on the CSA alone with benches/blocks/csa_recovery.
 ## Attempts
 Removing the MOS capacitor on COMP, or switching it in with RANGE, makes COMP settle with 0.46 us in the slow range. At AZ_IN opening CSA_OUT is then 1.1 mV low instead of 4.5 mV, and it drifts 0.64 mV instead of 1.24 mV over the window (late hit, tt, strobing off). The undershoot after 10 ke- in the slow range grows from 8.7 to 18.3 mV, the slow-range Krummenacher margin falls to 62.9 deg at tt, and with the capacitor removed the fast-range margin falls to 59.3 deg at ff. Neither version was kept.
 
+The drift in the bench window is the error left at the opening times the share of it that settles within 430 ns, so it peaks when the time constant of COMP is near the window. A smaller filter capacitor makes it worse before it makes it better. The CSA recovery bench (tt, copies of the CSA netlist, slow range) gives:
+
+| COMP filter capacitance in the slow range | drift over 430 ns |
+|---|---|
+| M26, 6 x 6 um (as built) | 43.6 e- |
+| M26 halved | 48.4 e- |
+| M26 a quarter | 43.0 e- |
+| M26 out | 26.1 e- |
+| M26 and a second 6 x 12 um | 18.6 e- |
+| M26 and a second 9 x 12 um | 13.0 e- (13.9 e- at ss) |
+
+A larger capacitor makes a large hit move COMP less, so the drift falls, and the undershoot after 10 ke- falls as well. The cost is start-up, because COMP charges from the supply ramp through 7.5 nA. With the 9 x 12 um capacitor the start-up bench gave 67.9 us at tt and 78.8 us at ss against 80 us, which leaves no margin, so the 6 x 12 um capacitor is used.
+
 ## Fix
-None yet. The strobe kick has to be removed at the latch and preamplifier, where it starts. The COMP recovery in the slow range needs a faster compensation node that keeps the undershoot and the margin, for example mirror units with less gate area in the slow range.
+The fix has two parts.
+
+- piaz_csa adds M44, a 12 x 6 um MOS capacitor on COMP, which RANGE_N switches in through M45 in the slow range only. The fast range keeps the COMP of the first version.
+- The layout of piaz_disc removes the wiring couplings from the kicked nets to A, B and CSA_OUT (see the note on preamplifier kickback into CSA_OUT).
+
+The runs below use the new piaz_csa netlist and a copy of the extracted core with those couplings removed (`signoff sim` with `--schematic`). They are the best case for the layout, which must be checked by extraction once it is drawn.
+
+| bench | tt | ss | ff | limit |
+|---|---|---|---|---|
+| late_hit, slow range | 31.0 e- | 35.3 e- | 25.1 e- | 50 e- |
+| late_hit, fast range | 14.8 e- | 37.4 e- | 12.4 e- | 50 e- |
+| range, ending in the fast range | 24.7 e- | 31.7 e- | 14.9 e- | 40 e- |
+| range, ending in the slow range | 9.9 e- | 15.0 e- | 7.1 e- | 40 e- |
+| decisions in the quiet window | 0 | 0 | 0 | none |
+| krummenacher_stability (stability) | 68.8 deg | 72.8 deg | 65.4 deg | at least 60 deg |
+| csa_stability (stability) | 78.7 deg | 79.7 deg | 80.5 deg | at least 60 deg |
+| undershoot after 10 ke-, slow range (stability) | 4.0 mV | 3.3 mV | 4.8 mV | |
+| startup (startup) | 56.7 us | 65.6 us | 50.0 us | at most 80 us |
+
+The fast range at ss keeps about 37 e- of kick that does not come from the couplings in the table, so it has the smallest margin. The threshold, noise and power benches were not run with this change.
