@@ -1,6 +1,6 @@
 PIAZ whole channel with its logic, fast range
 * One baseline phase runs through the sequencer, AZ falling 0.7 ns after a CLK40 edge, followed by
-* a quiet window with no charge and a 10 ke- hit whose latch input peaks about 45 ns after the
+* a quiet window with no charge and a 10 ke- hit whose latch input peaks about 29 ns after the
 * charge, at the CLK40 edge at 750 ns. The post script judges every window below from the written
 * edges. The other baseline phases of the slow deck run in channel_fast_short.sp and
 * channel_fast_edge.sp.
@@ -14,7 +14,7 @@ PIAZ whole channel with its logic, fast range
 
 .param vth=0.055
 .param range=1
-.param tpk=45n
+.param tpk=29n
 
 * Baseline phase, asynchronous to CLK40
 vaz az_s 0 pwl(0 {vdd} 300.7n {vdd} 301.2n 0)

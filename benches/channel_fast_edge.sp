@@ -1,7 +1,7 @@
 PIAZ whole channel with its logic, fast range, AZ falling just before a clock edge
 * One baseline phase runs through the sequencer, AZ falling 0.6 ns before a CLK40 edge, followed by
 * a quiet window with no charge, then a hit of 3 ke- and one of 20 ke-, whose latch input peaks
-* about 45 ns after the charge, at the CLK40 edges at 850 and 1050 ns. The post script judges
+* about 29 ns after the charge, at the CLK40 edges at 850 and 1050 ns. The post script judges
 * every window below from the written edges.
 * window quiet 0.42e-6 0.78e-6
 * window hit 0.78e-6 0.98e-6
@@ -14,7 +14,7 @@ PIAZ whole channel with its logic, fast range, AZ falling just before a clock ed
 
 .param vth=0.055
 .param range=1
-.param tpk=45n
+.param tpk=29n
 
 * Baseline phase, asynchronous to CLK40
 vaz az_s 0 pwl(0 {vdd} 299.4n {vdd} 299.9n 0)

@@ -1,7 +1,7 @@
 PIAZ whole channel with its logic, fast range, a burst shorter than a clock period
 * One baseline phase runs through the sequencer, AZ falling 12.9 ns after a CLK40 edge, followed by
 * a quiet window with no charge and a 4 ke- hit, whose burst is shorter than one CLK40 period and
-* whose latch input peaks about 45 ns after the charge, at the CLK40 edge at 850 ns. The post
+* whose latch input peaks about 29 ns after the charge, at the CLK40 edge at 850 ns. The post
 * script judges every window below from the written edges.
 * window quiet 0.42e-6 0.78e-6
 * window hit 0.78e-6 1.15e-6
@@ -13,7 +13,7 @@ PIAZ whole channel with its logic, fast range, a burst shorter than a clock peri
 
 .param vth=0.055
 .param range=1
-.param tpk=45n
+.param tpk=29n
 
 * Baseline phase, asynchronous to CLK40
 vaz az_s 0 pwl(0 {vdd} 312.9n {vdd} 313.4n 0)

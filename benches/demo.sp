@@ -11,7 +11,7 @@ PIAZ whole channel, one baseline phase and one 10 ke- hit
 
 .param vth=0.055
 .param range=0
-.param tpk={60n-15n*range}
+.param tpk={60n-31n*range}
 
 * Baseline phase, asynchronous to CLK40
 vaz az_s 0 pwl(0 {vdd} 300.7n {vdd} 301.2n 0)

@@ -17,7 +17,7 @@ PIAZ fast range, 10 ke- with the charge arrival swept over one loop period
 .param vth=0.055
 .param range=1
 .param qe=10000
-.param tpk={60n-15n*range}
+.param tpk={60n-31n*range}
 .param th_on=1
 .param shift=0
 
