@@ -1,6 +1,9 @@
 # PIAZ discriminator core layout
 
-file mkdir build/layout
+# Write to build/layout unless PIAZ_LAYOUT_GDS names another file
+set gds_file build/layout/piaz_disc.gds
+if {[info exists ::env(PIAZ_LAYOUT_GDS)]} {set gds_file $::env(PIAZ_LAYOUT_GDS)}
+file mkdir [file dirname $gds_file]
 drc off
 snap internal
 load piaz_disc -force
@@ -560,8 +563,9 @@ if {[llength $missing]} {puts "no trunk for: $missing"}
 # List each net's stubs per channel when PIAZ_LAYOUT_SPANS names a file, to plan the route table
 if {[info exists ::env(PIAZ_LAYOUT_SPANS)]} {
     set file [open $::env(PIAZ_LAYOUT_SPANS) w]
-    foreach key [lsort [array names span]] {puts $file "[split $key ,] [lsort -real $span($key)]"}
+    foreach key [lsort [array names span]] {puts $file "[split $key ,] $track($key) [lsort -real $span($key)]"}
     foreach terminal $terminals {if {[lindex $terminal 2] in {cd cu}} {puts $file "pin [lrange $terminal 1 3]"}}
+    foreach name $rows {puts $file "row $name $row_base($name) $row_top($name) $row_left($name) $row_right($name)"}
     close $file
 }
 
@@ -611,5 +615,5 @@ foreach port $ports {
 select top cell
 lassign [box size] width height
 puts [format "core size %.2f x %.2f um" [expr {$width / 200.0}] [expr {$height / 200.0}]]
-gds write build/layout/piaz_disc.gds
+gds write $gds_file
 quit -noprompt

@@ -3,13 +3,15 @@ PIAZ idle supply power by block, slow range, 40 MHz strobe, no hits
 * The channel is wired as in piaz_pixel and piaz_analog, with their wire loads, but every block
 * has its own supply source so that its share of the power row can be read. The baseline phase
 * runs through the sequencer and the average is taken over the same 20 cycles as the power bench.
+* piaz_disc is the extracted core, as in the power bench: write it first with
+* signoff extract signoff/piaz.toml piaz_disc (into build/extracted).
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include ../../build/xschem/piaz_bias.spice
 .include ../../build/xschem/piaz_csa.spice
 .include ../../build/xschem/piaz_inj.spice
-.include ../../spice/piaz_disc.spice
+.include ../../build/extracted/piaz_disc.spice
 .include ../../build/logic/piaz_seq.spice
 .include ../../build/logic/piaz_tot.spice
 .include ../include/sensor.inc
@@ -77,6 +79,9 @@ cw_th_en TH_EN VSS 3f
 cw_strobe_en STROBE_EN VSS 3f
 cw_busy_clr BUSY_CLR VSS 3f
 cw_rst_n RST_N VSS 4f
+cw_strobe STROBE VSS 6f
+cw_disc DISC VSS 3f
+cw_busy BUSY VSS 3f
 
 .control
 set num_threads=1

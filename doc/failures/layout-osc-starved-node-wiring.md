@@ -18,3 +18,13 @@ The final figures come from the whole `signoff run signoff/piaz_disc.toml` on th
 | tt | 252.8 | 81.96 |
 | ss | 175.1 | 82.26 |
 | ff | 273.8 | 85.75 |
+
+## Trial second layout
+The row that held the starved pair is 10.4 um tall because of the single-finger W 10 sources, and
+every latch and strobe net crosses it. In a trial second layout (withdrawn, see the note "Threshold moved by a second layout of the latch rows") the sources sat in a row of their own
+at the top of the core (MSA_NS W 12, MSB_NS W 6), the first loop stage (MSA_N0, MSA_N1, MSA_P0) sat
+in the latch rows beside the decision flag, and the driver and the delay stages shared the two rows
+above the latch. DLD1 carried about 14 fF and DEC_D about 6 fF of wiring, SA_S about 21 fF and SB_S
+about 12 fF. Trial extractions on the way showed how sensitive the loop is to these nets: with DLD1
+and DEC_D at 6 and 5 fF the loop ran at 335 MHz at ff, and with DLD1 at 13 fF and MSA_NS W 10 it ran
+at 155.8 MHz at ss (fast bench, extracted trial cores).

@@ -41,3 +41,37 @@ of CI. Whether the extra count is a property of the circuit that a finer step hi
 artefact of the coarse step, was not settled; the clock pulse that the counter receives near the
 end of a burst is a hazard either way, and a wider STROBE low phase in the oscillator would remove
 it.
+
+## Trial in the oscillator
+In a trial core (withdrawn for its threshold, see the note "Threshold moved by a second layout of the latch rows") the low phase of
+STROBE was timed from the reset of the latch rather than from the falling
+strobe. The decision flag DEC is NAND(XN, XP) without the STROBE_B term, so it fell only once the
+reset had recharged the low side of the latch, and the low phase then runs through the DLD1 rise,
+the starved DEC_D fall and the STROBE rise. MSB_NS, the source that starves the low phase, was cut
+from W 10 to W 6, and MSA_NS (high phase) raised to W 12 to keep the loop above 160 MHz at ss.
+The pull-up pair of the driver was reordered (MSOP2 on BD_N next to STROBE), and MSB_P was W 0.84.
+
+The kit's minimum clock pulse widths at ss (sky130_fd_sc_hd__ss_n40C_1v60, 0.01 ns transition) are
+0.34 ns high and 0.55 ns low for dfrtp_1 and 0.29 ns for the dlclkp_4 clock, and the STROBE low
+phase becomes the high pulse of the counter clock. The goal is therefore a STROBE low phase below
+10% of VDD for at least 0.55 ns in every period.
+
+benches/blocks/disc_strobe_low.sp (a 20 ke- fast-range hit through the analog chain with piaz_tot
+as the load, run with `signoff sim` on a configuration that lists it) measures every low phase of
+the burst.
+
+| run (trial core, extracted) | tt | ss | ff |
+|---|---|---|---|
+| fast bench, signoff/piaz_disc.toml: loop frequency | 271.1 MHz | 180.1 MHz | 295.5 MHz |
+| fast bench, signoff/piaz_disc.toml: ToT | 75.84 ns | 74.9 ns | 75.06 ns |
+| channel_fast_edge, 20 ke-: low phases at half VDD | | | 0.95 to 1.79 ns |
+| channel_fast_edge, 20 ke-: below 10% of VDD, highest floor | | | 0.55 to 1.08 ns, 3 mV |
+| channel_fast_edge, 20 ke-: decisions and COUNT | | | 38 and 38 |
+
+In disc_strobe_low at ff the trial core gave 0.70 ns below 10% and 1.22 ns at half VDD at the
+least, with a highest floor of 2 mV over 35 low phases. The first core, which is in the tree, gave
+0.50 ns, 0.97 ns and 4 mV over 41 low phases in the same bench, so in this bench without the whole
+pixel it swings fully too, but its shortest low phase is under the 0.55 ns goal. tt and ss were not
+run on the final trial core, and channel_fast and channel_fast_short were not rerun with a 0.25 ns
+step.
+
