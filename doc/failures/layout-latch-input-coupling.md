@@ -29,3 +29,49 @@ The second layout was withdrawn and the first core restored, because detect_2000
 A next layout must give LATP and LATN equal couplings to every net that moves during a decision,
 or shield them (a VSS lane on each side in the channel above the latch pair and no switching
 terminal under their trunks).
+
+## Shielded version of the second layout
+The second layout was redrawn with VSS shields around the floating inputs. It is kept out of the
+tree for now, for the reason given at the end of this section.
+
+- LATN leaves its trunk on the lowest lane of the channel under the latch, between the VSS lane
+  and a VSS shield lane, and rises over MDUML0 between two VSS risers. LATP rises from the array
+  between MDUML1 and MXNN. No gate stub of the latch logic crosses either track.
+- In the channel above the latch, LATP and LATN take lanes 1 and 3 with VSS on lanes 0, 2 and 4.
+- Each input trunk has a VSS lane on metal 3 on both sides from the array up to its last track.
+- The DISCB trunk moved to the right of the row so that its track no longer crosses LATP. The XP
+  and DISC tracks now cross both LATP and LATN once, which keeps them equal.
+
+On the extracted layout, the couplings of LATP and LATN to every net that moves in a decision are
+within 0.03 fF of each other, except the input quad's own drains (LATP to DRP 0.189 fF against
+LATN to DRN 0.154 fF, and LATP to DRN 0.047 fF against LATN to DRP 0.073 fF). The layout passed
+the sign-off of the core (DRC in KLayout and Magic, LVS, extraction, the fast bench, the crossed
+latch pair fault).
+
+The threshold bench on the shielded core gave:
+
+| pin VTH | tt | ss | ff |
+|---|---|---|---|
+| 0.055 V | 859.4 e- | 890.6 e- | 734.4 e- |
+| 0.105 V | 1515.6 e- | 1671.9 e- | 1296.9 e- |
+
+With the pin at 0.055 V, 1000 e- is detected at every corner. The shielded core comes back close
+to the schematic leaves (703 e-), so the 0.055 V setting of the note "Threshold moved by the
+extracted core" depended on the coupling asymmetry of the first core. With this core the pin must
+be set again, and 0.105 V meets both rows at all three corners. The threshold is also very
+sensitive to what remains: an earlier cut of the same layout, whose XP and DISC couplings to LATP
+and LATN differed from this one by only 0.02 to 0.06 fF, gave 578 e- at tt with the pin at 0.055 V.
+
+The fast range moves the same way. With the shielded core, the fast bench gave tot_fast 112.3,
+109.4 and 110.5 ns at tt, ss and ff (limit 90 ns) with the pin at 0.055 V, against 65.7 ns at tt
+for the second layout without shields on the same blocks. With the pin at 0.105 V it gave 94.4 ns
+at tt. This points to a lower fast-range threshold as well, which was not measured.
+The oscillator stays in range (258.3, 171.2 and 269.2 MHz at tt, ss and ff in the core's
+own sign-off). The idle power also rose, to 33.18 uW at tt against 32.60 uW for the second layout
+without shields on the same blocks. The extra wiring on XP (0.8 fF) and XN (1.0 fF) accounts for
+about 0.2 uW of the difference, and the rest was not traced. Before the shielded core can replace
+the first one, the pin setting and the fast-range threshold must be set again, and the idle power
+must come down.
+
+The layout script and the two leaf schematics (piaz_latch, piaz_osc) of the shielded core are kept
+on the branch shielded-core of the repository.

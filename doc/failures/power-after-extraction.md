@@ -64,3 +64,9 @@ the two latch rows needs a trunk across about 12 um of rows and channels, which 
 before any track. The set inverter output SETN toggles on every idle strobe, and the NAND latch
 that would avoid it failed on hysteresis (note "Output latch set directly by XN and XP"). A shorter core would need
 the MIM array over the devices or a denser channel pitch.
+
+## Later runs
+With the bias and CSA schematics of a later tree, the same second layout gives 32.60 uW at tt
+(`signoff sim` of the power bench, extracted second layout). Its shielded version (note "Threshold
+moved by a second layout of the latch rows") gives 33.18 uW on the same blocks. Neither meets the
+row, so the 0.3 uW margin of the first measurement is gone.

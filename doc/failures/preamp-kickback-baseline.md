@@ -35,3 +35,29 @@ With every coupling of the table removed, the slow-range late_hit figure is almo
 The couplings must be removed in the layout of piaz_disc, and no device is needed for it. Route A and B away from ON, OP, LATP and LATN, or shield them with VSS on the layers beside and above, and keep CSA_OUT away from ON. The removed couplings add up to about 6.7 fF. They should be brought under 0.5 fF in total and then checked by extraction, because the runs above remove them completely and so give the best case.
 
 A cascode on the drains of MINA and MINB was considered and not simulated. It would cut only the Cgd path, which the schematic core shows to be small, and it would not remove the wiring from A to ON unless the layout also moves A away from ON. It would also need a new bias line of about 0.9 V that holds at ss. The bias net VCN of piaz_bias is a candidate and adds no current, but its headroom over the tail of the pair was not checked.
+
+## Shielded layout
+A shielded version of the second core (see the note "Threshold moved by a second layout of the
+latch rows") takes the couplings of the table from 6.7 fF to 0.47 fF:
+
+| coupling | before | shielded |
+|---|---|---|
+| A to ON | 3.54 fF | 0.20 fF |
+| LATP to B, LATN to B | 1.19, 0.69 fF | 0.003, 0 fF |
+| CSA_OUT to ON | 0.64 fF | 0 fF |
+| B to OP | 0.27 fF | 0.19 fF |
+| B to ON, A to OP | 0.15, 0.11 fF | 0.03, 0.04 fF |
+| LATN to A, LATP to A | 0.11, 0.04 fF | 0.004, 0 fF |
+
+The following changes were made:
+
+- The capacitor columns are 0.9 um further apart, with a VSS lane on metal 4 and a metal 3 strip
+  between neighbouring active columns.
+- The input switches sit under the trunks of their nodes.
+- A and B have VSS lanes on both sides and cross the drain channel of the input pair on metal 4
+  over a VSS plate.
+- VSS lanes run beside the A and B tracks and between the drain tracks and the input pair.
+
+What is left of A to ON and B to OP is mostly each input device's own gate-to-drain wiring.
+On that core at tt, late_hit gives 29.3 e- in the slow range (limit 50 e-) and range gives a
+drift of 13.7 e- (limit 40 e-). The threshold pin had to be set again for this core (see that note).
