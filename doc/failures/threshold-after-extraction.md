@@ -8,3 +8,11 @@ Extraction adds about 14 to 15 fF to each preamplifier input (A, B), 26 to 27 fF
 
 ## Fix
 The pin is set again for 1500 e- at tt on the extracted core: 0.055 V gives 1484, 1453 and 1578 e- at tt, ss and ff (threshold bench, extracted piaz_disc). The threshold and dispersion benches judge DISC from 15 ns after strobing starts. A shorter route for A, B, ON and OP would restore the signal and the linearity in VTH, and is left for the next layout pass.
+
+## Later finding
+Part of the offset at 0 V is not the division by the input wiring but the unequal coupling of
+switching latch and oscillator nets onto LATP and LATN in this core. A shielded layout whose latch
+inputs see every switching net within 0.03 fF of each other gave 859 e- at tt with the pin at
+0.055 V and needed 0.105 V for 1516 e- (note "Threshold moved by a second layout of the latch
+rows"). The 0.055 V setting therefore holds only for the core drawn now, and must be set again
+whenever the latch rows are redrawn.
