@@ -70,6 +70,33 @@ The latch needs its input common mode near 0.75 V at every corner. A trial copy 
 core, with the latch-side switches reset to 0.80 V from an ideal source instead of VCM (trial
 only), gave an idle common mode of 0.748 V at ff, a decision at -75 mV 1.78 ns after STROBE rose,
 and a fast-range threshold of 2145 e- at ff (tpk 45 ns). With the same trial core the
-channel_fast_edge deck passes at ff (see "Small fast-range hit missed at ff"). The realisable fix is a separate
-latch-side reset level from piaz_bias that does not follow the NMOS threshold down. Ending the
-start strobe on the decision, as the loop strobes do, would remove the time limit as well.
+channel_fast_edge deck passes at ff (see "Small fast-range hit missed at ff").
+
+A denser VCM diode was tried in piaz_bias and not adopted (see "VCM falls at ff"). It raises VCM
+from 0.666 to 0.694 V at ff at no cost in current. With the extracted core of commit 95c74aa the bench gives
+3539 e- at ff with the old diode and 2777 e- with the new one (tpk 29 ns). A still denser diode
+(L 16 + 8 um, 0.716 V at ff) gave 2426 e- and passed the channel_fast_edge deck at ff, but it
+lengthens tot_fast at tt to 92.14 ns (see "VCM falls at ff"). A copy of the bench with no charge
+shows the latch faster, though still near the end of the 7.05 ns start strobe:
+
+| VCM diode | VCM at ff | latch input common mode, idle | start strobe to DEC at -0.09 V |
+|---|---|---|---|
+| L 16 um | 0.662 V | 0.578 V | 5.15 ns |
+| L 16 + 4 um | 0.687 V | 0.608 V | 4.02 ns |
+
+VCM cannot go much higher. On an earlier layout of the core, later withdrawn, whose start strobe
+was 5.65 ns at ff, the same bench gave:
+
+| VCM at ff | latch input common mode, idle | start strobe to DEC at -0.10 V | fast-range threshold, tpk 29 ns |
+|---|---|---|---|
+| 0.662 V, diode L 16 um | 0.585 V | 3.33 ns | 3773 e- |
+| 0.693 V, diode L 16 + 4 um | not probed | not probed | 3258 e- |
+| 0.786 V, diode L 16 + 16 um with a PMOS diode from VDD (tried) | 0.740 V | 1.35 ns | 3023 e- |
+| 0.72, 0.80, 0.90, 1.00 V from an ideal source (trial only) | 0.755 V at 0.80 V | 1.27 ns at 0.80 V | 3023, 3070, 3117, 3211 e- |
+
+Above about 0.72 V the latch is no longer the limit. With VCM at 0.80 V and 3000 e- the latch
+input is +29 mV before the strobe at the edge, the kick takes it to +11 mV 1 ns later, and the
+latch decides below 3.2 ns after STROBE rises. A higher VCM also raises the fast-range loop
+frequency at ff (360 MHz at 0.786 V against at most 320 MHz). More margin must come from the core,
+for example by ending the start strobe on the decision as the loop strobes do. A faster latch
+alone also needs a lower oscillator current at ff to keep the loop under 320 MHz.

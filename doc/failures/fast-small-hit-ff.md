@@ -25,3 +25,17 @@ With strobing disabled, the latch input for 3 ke- peaks at +38 mV 29.3 ns after 
 The fix belongs to the latch's input common mode, as the failure note "Fast-range threshold at ff" describes. With the latch side of Caz reset to 0.80 V instead of VCM in a trial copy of the extracted core (an ideal source, trial only), the whole channel_fast_edge deck at ff passes: the 3 ke- hit gives 7 decisions and COUNT 7, the 20 ke- hit 45 decisions and COUNT 45, with no decision in the quiet window (scripts/measure/channel.tcl on the trial run).
 
 The fast-range decks should also place the charge so that the latch input peaks at the CLK40 edge, which is 29 ns after the charge in the fast range, not 45 ns. That alone moves the fast-range threshold at ff from 3586 to 3352 e-, which is not enough for 3 ke-.
+
+Denser VCM diodes were tried in piaz_bias (see "VCM falls at ff"). `signoff sim` of this deck
+at ff on the extracted core of commit 95c74aa gives:
+
+| VCM diode | 3 ke- hit | 20 ke- hit | quiet window | function_ok |
+|---|---|---|---|---|
+| L 16 um | not run on this core (no decision at commit 90ec28a, above) | | | |
+| L 16 + 4 um | no decision | 45 decisions, COUNT 45 | no decision | 0 |
+| L 16 + 8 um (tried) | 2 decisions, COUNT 2 | 46 decisions, COUNT 46 | no decision | 1 |
+
+Neither is adopted: L 16 + 8 um lengthens tot_fast at tt from 89.04 to 92.14 ns, over the
+specification's 90 ns, and L 16 + 4 um still misses the deck. This deck stays unmet at ff, and two decisions for 3 ke- with
+L 16 + 8 um show how little margin VCM alone gives. The remaining margin belongs to the core (see
+"Fast-range threshold at ff").
