@@ -172,15 +172,15 @@ logs, again by hand, found the cases below.
      - Measured first. The large kick appears only far from balance, where the unbalanced input
        pair changes its gate charge, and points towards zero. Near the threshold about 1 mV
        remains, so no neutralising capacitors were added.
-     - benches/blocks/disc_hysteresis.sp, a slow ramp through the threshold and back, run by hand
-       on the schematic: 13 e- at tt and 8 e- at ss (limit for a fix at the source: 150 e-). Not
-       rerun on the extracted core, and not in CI.
+     - benches/blocks/disc_hysteresis.sp, two ramps through the threshold and back, run by hand
+       on the extracted core: -2.4 e- at tt and +1.2 e- at ss, with a band of alternating
+       decisions 32 to 35 e- wide (limit for a fix at the source: 150 e-). Not in CI.
    * - S2
      - Twice the fast-range input current leaves the Krummenacher loop near 51 deg at ff.
      - serious
      - The fold node lacked headroom, so more current barely raised the loop gain. A low-Vt output
-       cascode gives the source units headroom, RANGE adds 22 source and 20 load units (about
-       12 uA of input current), and the Krummenacher pair is a low-Vt 0.42/1 device.
+       cascode gives the source units headroom, RANGE adds 55 source and 20 load units (27.5 uA),
+       and the Krummenacher pair is a low-Vt 0.42/1 device (see D4).
      - stability bench with piaz_disc itself as the load, krummenacher_stability row at tt, ss
        and ff, and the undershoot after 10 ke- printed beside it
    * - S3
@@ -344,3 +344,85 @@ waveforms.
      - A circuit fault (the second Cf unit of piaz_csa wired to IN) and a layout fault (the
        latch's inner input pair crossed), each a patch applied to a copy.
      - faults of signoff/piaz.toml (detect_2000e) and signoff/piaz_disc.toml (lvs)
+
+Findings on the drawn core
+--------------------------
+
+These cases were found by running the benches on the extracted core and reading their
+waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The late_hit and range benches read CSA_OUT inside the kick that each strobe gives it
+       through CAC, and judged DISC before the first decision after the baseline phase, when it
+       still held the decision made before.
+     - serious
+     - Both read CSA_OUT 1 ns before the last strobe ahead of their second read, and judge DISC
+       from the fall of the first strobe, the edge on which piaz_tot takes the decision.
+     - late_hit and range benches at tt, ss and ff
+   * - D2
+     - The drawn core's wiring from ON, OP, LATP and LATN to the preamplifier inputs (6.7 fF) carries
+       the strobe kick into CSA_OUT, and the Krummenacher loop then holds a baseline that the
+       baseline phase did not store.
+     - serious
+     - Not mended on the core in the tree. A shielded layout of the core (branch shielded-core)
+       takes these couplings to 0.47 fF and meets both rows, but misses tot_fast and power, so it
+       is not adopted.
+     - late_hit_shift and range_drift rows (unmet, pending)
+   * - D3
+     - After a late hit the slow-range compensation node COMP had not recovered when AZ_IN opened.
+     - serious
+     - A second COMP filter capacitor (M44, 12 x 6 um) is switched in by RANGE_N, so a large hit
+       moves COMP less.
+     - benches/blocks/csa_recovery.sp by hand; late_hit_shift row
+   * - D4
+     - The Krummenacher margin missed at ff with the extracted core as the load (58.5 deg).
+     - serious
+     - 55 fast-range source units (27.5 uA), and M28 at L 11 um so that the source filter keeps
+       its settling time with the larger gate load.
+     - krummenacher_stability and startup rows at tt, ss and ff
+   * - D5
+     - At ff the fast-range threshold was 3586 e-, because VCM follows the NMOS threshold down and
+       the latch decided slower than the fixed start strobe, so a 3 ke- hit was missed.
+     - serious
+     - Not mended. A denser VCM diode lowers the fast-range threshold at ff to 2777 e-, not enough
+       for the deck, and a longer one makes the deck pass but puts tot_fast over 90 ns at tt.
+     - benches/blocks/fast_threshold.sp by hand; function_fast_edge row (unmet at ff, pending)
+   * - D6
+     - The fast-range decks sent the charge 45 ns before the clock edge, but since the CSA rework
+       the latch input peaks 28 to 29 ns after the charge.
+     - minor
+     - The decks send it 29 ns before the edge.
+     - channel_fast, channel_fast_short, channel_fast_edge and fast benches
+   * - D7
+     - The fast-range decks need a 0.1 ns step: at 0.25 ns one counter bit toggled on both edges of
+       a 1 ns clock pulse at ff.
+     - medium
+     - Settled as a solver artefact (19 decisions and 19 counts at 0.1 and 0.05 ns); the decks keep
+       0.1 ns. The counter takes a STROBE low phase below about 0.3 V for 0.4 ns at ss.
+     - benches/blocks/fast_count_low.sp by hand; channel_fast at three steps by hand
+   * - D8
+     - The idle power missed with the drawn core (38.5 uW).
+     - serious
+     - Not mended. A second layout with the strobe path in the latch rows gave 31.71 uW but moved
+       the threshold, and its shielded version drew 33.18 uW.
+     - power row (unmet, pending); benches/blocks/power_breakdown.sp on the extracted core by hand
+   * - D9
+     - The threshold searches ran at a 0.1 ns step, which made them the largest share of CI after
+       the channel decks.
+     - minor
+     - They run at 0.25 ns, which gave the same thresholds at tt within one bisection step.
+     - threshold, leakage and dispersion benches
+   * - D10
+     - The settling wait is written in the sequencer and again in three benches.
+     - minor
+     - A test compares every copy with SETTLE_CYCLES.
+     - tests/settle.test

@@ -21,8 +21,9 @@ Every figure below comes from transistors: the drawn piaz_disc extracted from it
 (capacitance only), piaz_csa, piaz_bias and piaz_inj as xschem schematics with junction areas and
 estimated internal wire loads, and the logic as the kit's transistor netlists in the channel and
 power benches. The figures are from the whole `signoff run` of `signoff/piaz.toml` and
-`signoff/piaz_disc.toml` that `.ci/run` made in a clean clone of commit f808c5f on an 8-core machine
-(the commits after it change only documents). Each row names its bench in
+`signoff/piaz_disc.toml` that `.ci/run` made in a clean clone of commit 58a9d24 on an 8-core machine.
+That run ended SIGNOFF FAIL for `signoff/piaz.toml`, because tot_fast at ss was not yet on the pending
+list; the commit after it adds that row and changes documents only, and `.ci/run` was not rerun. Each row names its bench in
 `benches/`. Rows marked as the project's are not in the specification's locked limits.
 
 | row (bench) | limit | tt | ss | ff | status |
@@ -33,20 +34,20 @@ power benches. The figures are from the whole `signoff run` of `signoff/piaz.tom
 | function_fast_typical, function_fast (channel_fast, 10 ke-), project's | pass | pass | pass | pass | met |
 | function_fast_short (channel_fast_short, 4 ke-), project's | pass | pass | pass | pass | met |
 | function_fast_edge (channel_fast_edge, 3 and 20 ke-), project's | pass | pass | pass | fail | unmet at ff, pending |
-| enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 136.3 | 113.2 | 144.5 | met |
-| dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 115.1 | | | met |
-| tot_fast (fast) | at most 90 ns | 81.8 | 78.1 | 84.2 | met |
-| osc_frequency (fast), both configurations | 160 to 320 MHz | 255.8 | 175.6 | 285.9 | met |
-| power (power) | at most 32 uW | 38.5 | | | unmet, pending |
-| csa_stability (stability) | at least 60 deg | 87.8 | 87.7 | 91.4 | met |
-| krummenacher_stability (stability) | at least 60 deg | 62.5 | 66.3 | 58.5 | unmet at ff, pending |
-| startup (startup) | at most 80 us | 34.3 | 58.1 | 30.8 | met |
+| enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 135.4 | 112.9 | 143.6 | met |
+| dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 91.9 | | | met |
+| tot_fast (fast), charge in time | at most 90 ns | 89.0 | 92.2 | 73.4 | unmet at ss, pending |
+| osc_frequency (fast) | 160 to 320 MHz | 252.1 | 176.5 | 272.9 | met |
+| power (power) | at most 32 uW | 38.49 | | | unmet, pending |
+| csa_stability (stability) | at least 60 deg | 81.2 | 82.0 | 83.2 | met |
+| krummenacher_stability (stability) | at least 60 deg | 67.0 | 71.8 | 64.4 | met |
+| startup (startup) | at most 80 us | 56.7 | 65.6 | 50.0 | met |
 | leakage_shift (leakage), stretch | at most 100 e- | 31.3 | 31.2 | 31.3 | met, bisection step 31 e- |
 | hold (hold), over one orbit, project's | at most 50 e- | | | 14.7 | met |
-| late_hit_shift (late_hit), project's | at most 50 e- | 143.5 | 131.5 | 110.0 | unmet, pending |
-| late_hit_false_hits (late_hit), project's | 0 | 1 | 1 | 1 | unmet, pending |
-| range_drift (range), project's | at most 40 e- | 104.9 | 140.3 | 76.2 | unmet, pending |
-| range_false_hits (range), project's | 0 runs | 0 | 2 | 0 | unmet at ss, pending |
+| late_hit_shift (late_hit), project's | at most 50 e- | 77.4 | 81.8 | 61.6 | unmet, pending |
+| late_hit_false_hits (late_hit), project's | 0 | 0 | 0 | 0 | met |
+| range_drift (range), project's | at most 40 e- | 53.2 | 71.7 | 40.8 | unmet, pending |
+| range_false_hits (range), project's | 0 runs | 0 | 0 | 0 | met |
 | model_agreement, inl_slow, inl_fast (model) | | | | | not built |
 | logic_bench, logic_reset, flow rows (logic, flow) | | | | | not built as sign-off benches |
 
@@ -69,13 +70,13 @@ Figures printed beside the rows by the same run:
 | CSA_OUT undershoot after 10 ke-, slow and fast range (stability bench) | 8.8, 14.6 mV | 7.1, 11.1 mV | 10.0, 19.9 mV |
 | fast-range count for 10 ke-, over the arrival sweep (fast bench) | 17 to 18 | 12 to 13 | 19 to 20 |
 | count for 10 ke-, slow and fast range (channel, channel_fast) | 11, 17 | 11, 12 | 10, 19 |
-| idle power in the fast range (power bench) | 100.6 uW | | |
+| idle power in the fast range (power bench) | 130.0 uW | | |
 
 The ENC estimate adds, in quadrature, the CSA output noise that CAC stores when the input switches
 open and the kT/C of the input nodes and of Caz (with the corner's capacitances) to the .noise
 figure at the latch input. ngspice has no periodic noise analysis, so this is an estimate and is
-labelled as one. The latch hysteresis, 13 e- at tt and 8 e- at ss, comes from
-benches/blocks/disc_hysteresis.sp on the schematic core, run by hand and not in CI. The block
+labelled as one. The latch hysteresis, -2.4 e- at tt and +1.2 e- at ss, comes from
+benches/blocks/disc_hysteresis.sp on the extracted core, run by hand and not in CI. The block
 benches at the crossings of the ranges are in doc/crossings.md.
 
 ## Commands
@@ -106,12 +107,12 @@ in a note beside it. `signoff/piaz_disc.toml` signs off the drawn core alone, ex
 `signoff/demo/` and `signoff/crossings/` hold the configurations behind `make` and `make crossings`,
 which CI does not run.
 
-`.ci/run` took 2069 s (34.5 minutes) of wall time and 218 CPU minutes (user time of `make test`)
-on a clean clone of commit f808c5f on an 8-core machine, against an aim of 30 minutes and a budget
-of 150 CPU minutes, so both are missed. Most of it is the three fast-range channel decks, which
-simulate the logic at transistor level with a 0.1 ns step at three corners (about 100 CPU
-minutes), then the slow-range channel deck and the 30 dispersion samples. It was not timed on a
-2-core machine, where it would take more than 100 minutes and come near CI's limit.
+`.ci/run` took 1654 s (27.6 minutes) of wall time and 161 CPU minutes (user time of `make test`)
+on a clean clone of commit 58a9d24 on an 8-core machine, inside the aim of 30 minutes but over the
+budget of 150 CPU minutes. The two sign-off configurations run at once. Most of the time is the
+three fast-range channel decks, which simulate the logic at transistor level with a 0.1 ns step at
+three corners (about 90 CPU minutes), then the slow-range channel deck and the 30 dispersion
+samples. It was not timed on a 2-core machine, where it would take about 80 minutes.
 
 ## Design
 
@@ -120,11 +121,12 @@ minutes), then the slow-range channel deck and the 30 dispersion samples. It was
 The sensor collects electrons, so the CSA output rises from a baseline near 0.4 V. The CSA is a
 single-ended folded cascode with an NMOS input device and a feedback capacitor Cf of two MIM unit
 cells in series (about 4.2 fF with the middle node's parasitics). The input branch carries about
-4 uA in the slow range, and RANGE switches in 22 more source units for about 12 uA in the fast
+4 uA in the slow range, and RANGE switches in 55 more source units for about 28 uA in the fast
 range. A low-Vt output cascode keeps the fold node's current sources out of triode. A Krummenacher
 pair discharges Cf at IKRUM/2 and compensates up to 5 nA of sensor leakage. IKRUM is 15 nA in the
 slow range and 60 nA in the fast range, switched inside piaz_csa together with the compensation
-mirror, so a range change leaves the loop balanced.
+mirror, so a range change leaves the loop balanced. In the slow range a second MOS capacitor on the
+compensation node is switched in, so that a large hit moves the compensated baseline less.
 
 The preamplifier couples CSA_OUT through CAC (four unit cells) into a differential pair loaded by
 identical long-channel PMOS units, two diode-connected and one cross-coupled a side, so that the
@@ -157,6 +159,9 @@ The threshold is VTH times the Cth to CAC ratio at the preamplifier input, refer
 through the CSA gain and the shaping at the strobe. On the extracted core the pin is set to 0.055 V
 for 1500 e- at typical, and held at that voltage at every corner. The wiring of the drawn core
 loads the preamplifier, so the threshold is not proportional to VTH: 0.13 V gives about 2530 e-.
+Part of the offset comes from the unequal coupling of switching latch nets onto the two latch
+inputs of this layout, so the pin must be set again whenever the latch rows are redrawn (a shielded
+layout needed 0.105 V for 1516 e-).
 
 ### Ports
 
