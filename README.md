@@ -23,7 +23,9 @@ estimated internal wire loads, and the logic as the kit's transistor netlists in
 power benches. The figures are from the whole `signoff run` of `signoff/piaz.toml` and
 `signoff/piaz_disc.toml` that `.ci/run` made in a clean clone of commit 58a9d24 on an 8-core machine.
 That run ended SIGNOFF FAIL for `signoff/piaz.toml`, because tot_fast at ss was not yet on the pending
-list; the commit after it adds that row and changes documents only, and `.ci/run` was not rerun. Each row names its bench in
+list. The two commits after it add that row to `signoff/pending` (which changes the verdict to
+SIGNOFF OPEN only if nothing else moved), a block bench and documents, and `.ci/run` was not rerun
+after them. Each row names its bench in
 `benches/`. Rows marked as the project's are not in the specification's locked limits.
 
 | row (bench) | limit | tt | ss | ff | status |
@@ -64,12 +66,12 @@ Figures printed beside the rows by the same run:
 | figure | tt | ss | ff |
 |---|---|---|---|
 | threshold with VTH at 0.055 V (threshold bench) | 1484 e- | 1453 e- | 1578 e- |
-| threshold before compensation, mean and sigma of 30 samples (dispersion bench, stored offset added back) | 1558 e-, 841 e- | | |
+| threshold before compensation, mean and sigma of 30 samples (dispersion bench, stored offset added back) | 1668 e-, 743 e- | | |
 | ENC from .noise alone, slow range (noise bench) | 92 e- | 75 e- | 91 e- |
-| ENC estimate in the fast range (noise bench) | 186 e- | 179 e- | 207 e- |
-| CSA_OUT undershoot after 10 ke-, slow and fast range (stability bench) | 8.8, 14.6 mV | 7.1, 11.1 mV | 10.0, 19.9 mV |
-| fast-range count for 10 ke-, over the arrival sweep (fast bench) | 17 to 18 | 12 to 13 | 19 to 20 |
-| count for 10 ke-, slow and fast range (channel, channel_fast) | 11, 17 | 11, 12 | 10, 19 |
+| ENC estimate in the fast range (noise bench) | 158 e- | 146 e- | 166 e- |
+| CSA_OUT undershoot after 10 ke-, slow and fast range (stability bench) | 4.7, 10.7 mV | 3.5, 9.3 mV | 6.1, 12.1 mV |
+| fast-range count for 10 ke-, lowest and highest over the arrival sweep (fast bench) | 15 to 21 | 15 to 16 | 15 to 16 |
+| count for 10 ke-, slow and fast range (channel, channel_fast) | 11, 21 | 11, 14 | 10, 15 |
 | idle power in the fast range (power bench) | 130.0 uW | | |
 
 The ENC estimate adds, in quadrature, the CSA output noise that CAC stores when the input switches
@@ -112,7 +114,7 @@ on a clean clone of commit 58a9d24 on an 8-core machine, inside the aim of 30 mi
 budget of 150 CPU minutes. The two sign-off configurations run at once. Most of the time is the
 three fast-range channel decks, which simulate the logic at transistor level with a 0.1 ns step at
 three corners (about 90 CPU minutes), then the slow-range channel deck and the 30 dispersion
-samples. It was not timed on a 2-core machine, where it would take about 80 minutes.
+samples. It was not timed on a 2-core machine; from the CPU time it would take about 80 minutes there.
 
 ## Design
 
