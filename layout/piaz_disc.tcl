@@ -161,12 +161,16 @@ proc place_cells {name base} {
 }
 
 # Preamplifier rows
+# Each input switch sits under the trunk of its floating node, so that A, B, LATP and LATN meet
+# their switch on a stub and never run along another track of this channel.
 row switches n {
     {tap}
-    {MRA n 0.42 2 VCM AZ_IN A} {MRB n 0.42 2 B AZ_IN VCM}
-    {MZP n 0.42 2 VCM AZ_LAT LATP} {MZN n 0.42 2 LATN AZ_LAT VCM}
-    {MTHHI n 0.42 0.15 TH_BOT TH_EN VTH} {MTHLO n 0.42 0.15 TH_BOT TH_ENB VSS}
-    {MTHIN n 0.42 0.15 TH_ENB TH_EN VSS}
+    {gap 3.64} {MZN n 0.42 2 VCM AZ_LAT LATN}
+    {gap 2.945} {MRA n 0.42 2 A AZ_IN VCM}
+    {gap 1.71} {MRB n 0.42 2 B AZ_IN VCM}
+    {MTHIN n 0.42 0.15 TH_ENB TH_EN VSS} {MTHLO n 0.42 0.15 TH_BOT TH_ENB VSS}
+    {MTHHI n 0.42 0.15 VTH TH_EN TH_BOT}
+    {gap 2.22} {MZP n 0.42 2 VCM AZ_LAT LATP}
     {tap}
 }
 row pair n {
@@ -189,64 +193,55 @@ row loads_outer p {
     {tap}
 }
 
-# Latch rows, mirrored about the pair's centre
+# Latch rows. The output latch, the decision flag and the first loop stage sit beside the
+# cross-coupled pairs, so that XN, XP and DEC stay inside these two rows. The gap sets the input
+# quad where the LATP trunk from the array rises between MDUML1 and MXNN, over no switching
+# terminal, and where the LATN riser passes over MDUML0.
 row latch_n n {
     {tap}
+    {MSA_N1 n 0.42 0.15 SA_S RANGE SA_M} {MSA_N0 n 0.42 0.15 SA_M DEC DLD1}
+    {gap 2.8}
+    {MDECN0 n 0.84 0.15 DEC_NA XN DEC} {MDECN1 n 0.84 0.15 VSS XP DEC_NA}
+    {MIRN n 0.42 0.15 VSS XP SETN} {MQN0 n 0.42 0.15 DISC SETN VSS}
+    {MQN1 n 0.42 0.15 DISC DISCB VSS} {MTAIL n 1 0.15 VSS STROBE TAILN}
     {MXNP n 0.6 0.15 XN XP DRP} {MDUML0 nl 1.5 0.8 VSS VSS VSS}
     {MINP0 nl 1.5 0.8 DRP LATP TAILN} {MINN0 nl 1.5 0.8 DRN LATN TAILN}
     {MINN1 nl 1.5 0.8 DRN LATN TAILN} {MINP1 nl 1.5 0.8 DRP LATP TAILN}
     {MDUML1 nl 1.5 0.8 VSS VSS VSS} {MXNN n 0.6 0.15 DRN XN XP}
-    {MTAIL n 1 0.15 TAILN STROBE VSS}
+    {MISN n 0.42 0.15 SETP XN VSS} {MQBN0 n 0.42 0.15 VSS SETP DISCB}
+    {MQBN1 n 0.42 0.15 VSS DISC DISCB}
     {tap}
 }
 row latch_p p {
     {tap}
-    {MRXN p 0.42 0.15 XN STROBE VDD} {MXPP pl 0.6 0.35 XN XP VDD}
-    {MXPN pl 0.6 0.35 VDD XN XP} {MRXP p 0.42 0.15 VDD STROBE XP}
-    {MISP p 0.42 0.15 SETP XN VDD} {MIRP p 0.42 0.15 SETN XP VDD}
-    {MSBIP p 0.42 0.15 STROBE_B STROBE VDD}
-    {MDECP0 p 0.84 0.15 DEC_PA XN VDD} {MDECP1 p 0.84 0.15 DEC_PA XP VDD}
-    {MDECP2 p 0.84 0.15 DEC STROBE_B DEC_PA}
+    {MSA_P0 p 0.42 0.15 DLD1 DEC VDD} {MDECP0 p 0.42 0.15 VDD XN DEC}
+    {MDECP1 p 0.42 0.15 DEC XP VDD} {MIRP p 0.42 0.15 VDD XP SETN}
+    {MQP0 p 0.42 0.15 DISC SETN MQ_P0} {MQP1 p 0.42 0.15 MQ_P0 DISCB VDD}
+    {MRXN p 0.42 0.15 VDD STROBE XN} {MXPP pl 0.6 0.35 XN XP VDD}
+    {MXPN pl 0.6 0.35 VDD XN XP} {MRXP p 0.42 0.15 XP STROBE VDD}
+    {MISP p 0.42 0.15 SETP XN VDD} {MQBP0 p 0.42 0.15 MQB_P0 SETP DISCB}
+    {MQBP1 p 0.42 0.15 VDD DISC MQB_P0}
     {tap}
 }
 
-# Output latch, decision gate and delay chain
-row logic_n n {
-    {tap}
-    {MISN n 0.42 0.15 SETP XN VSS} {MIRN n 0.42 0.15 SETN XP VSS}
-    {MQN0 n 0.42 0.15 DISC SETN VSS} {MQN1 n 0.42 0.15 DISC DISCB VSS}
-    {MQBN0 n 0.42 0.15 DISCB SETP VSS} {MQBN1 n 0.42 0.15 DISCB DISC VSS}
-    {MSBIN n 0.42 0.15 STROBE_B STROBE VSS}
-    {MDECN0 n 0.42 0.15 DEC XN DEC_NA} {MDECN1 n 0.42 0.15 DEC_NA XP VSS}
-    {MDECN2 n 0.42 0.15 DEC STROBE_B VSS}
-    {MSA_N0 n 0.42 0.15 DLD1 DEC SA_M} {MSA_N1 n 0.42 0.15 SA_M RANGE SA_S}
-    {MSB_N n 0.42 0.15 DEC_D DLD1 SB_S}
-    {MLD1 n 0.42 0.5 VSS DLD1 VSS} {MLD2 n 0.42 0.5 VSS DEC_D VSS}
-    {MSON3 n 1.5 0.15 SO_N2 DEC_D VSS} {MSON2 n 1.5 0.15 VSS BD_N SO_N2}
-    {MSON1 n 1.5 0.15 SO_N2 START_N SO_N1} {MSON0 n 1.5 0.15 SO_N1 SLOW_N STROBE}
-    {MSA_NS n 10 2 SA_S IOSC VSS} {MSB_NS n 10 2 VSS IOSC SB_S}
-    {tap}
-}
+# Strobe driver and the delay stages of the loop, between the latch and the cell that drives SLOW_N
 row logic_p p {
     {tap}
-    {MQP1 p 0.42 0.15 MQ_P0 DISCB VDD} {MQP0 p 0.42 0.15 DISC SETN MQ_P0}
-    {MQBP1 p 0.42 0.15 MQB_P0 DISC VDD} {MQBP0 p 0.42 0.15 DISCB SETP MQB_P0}
-    {gap 5.9}
-    {MSA_P0 p 0.42 0.15 DLD1 DEC VDD} {MSA_P1 p 0.42 0.15 DLD1 RANGE VDD}
-    {MSB_P p 0.42 0.15 DEC_D DLD1 VDD}
-    {MSOP3 p 2 0.15 SO_P1 DEC_D STROBE} {MSOP2 p 2 0.15 VDD BD_N SO_P1}
-    {MSOP1 p 1 0.15 STROBE START_N VDD} {MSOP0 p 1 0.15 VDD SLOW_N STROBE}
-    {MDL0P p 0.42 2.5 DLY1 CLKF VDD} {MDL1P p 0.42 2.5 DLY2 DLY1 VDD}
-    {MDL2P p 0.42 2.5 CLKD_N DLY2 VDD}
+    {MSOP0 p 0.6 0.15 STROBE SLOW_N VDD} {MSOP1 p 1 0.15 VDD START_N STROBE}
+    {MSOP2 p 2 0.15 STROBE BD_N SO_P1} {MSOP3 p 2 0.15 SO_P1 DEC_D VDD}
+    {MSB_P p 0.84 0.15 DEC_D DLD1 VDD} {MSA_P1 p 0.42 0.15 VDD RANGE DLD1}
+    {MDL0P p 0.42 0.5 DLY1 CLKF VDD} {MDL1P p 0.42 2.5 VDD DLY1 DLY2}
+    {MDL2P p 0.42 0.5 CLKD_N DLY2 VDD}
     {tap}
 }
 
-# Starved pair and strobe driver
-row osc_n n {
+row logic_n n {
     {tap}
-    {MOSCB n 0.5 2 IOSC IOSC VSS} {MOSCC n 4 3 VSS IOSC VSS}
-    {gap 10.26}
-    {MDL0N n 0.42 2.5 DLY1 CLKF VSS} {MDL1N n 0.42 2.5 DLY2 DLY1 VSS}
+    {MSON0 n 1.5 0.15 STROBE SLOW_N SO_N1} {MSON1 n 1.5 0.15 SO_N1 START_N SO_N2}
+    {MLD1 n 0.42 0.5 VSS DLD1 VSS} {MSB_N n 0.42 0.15 DEC_D DLD1 SB_S}
+    {MLD2 n 0.42 0.5 VSS DEC_D VSS} {MSON3 n 1.5 0.15 SO_N2 DEC_D VSS}
+    {MSON2 n 1.5 0.15 VSS BD_N SO_N2}
+    {MDL0N n 0.42 2.5 DLY1 CLKF VSS} {MDL1N n 0.42 0.5 VSS DLY1 DLY2}
     {MDL2N n 0.42 2.5 CLKD_N DLY2 VSS}
     {tap}
 }
@@ -254,10 +249,10 @@ row osc_n n {
 # Glue logic
 row cells hd {
     {x_tapl tapvpwrvgnd_1 {}}
+    {x_slow nand3_1 {A CLK40 B STROBE_EN C RANGE_B Y SLOW_N}}
     {x_rangeb inv_1 {A RANGE Y RANGE_B}}
     {x_clkf nand2_1 {A CLK40 B RANGE Y CLKF_N}}
     {x_clkfi inv_1 {A CLKF_N Y CLKF}}
-    {x_slow nand3_1 {A CLK40 B STROBE_EN C RANGE_B Y SLOW_N}}
     {x_fill1 fill_1 {}}
     {x_enlatch dlxtn_1 {D EN_D GATE_N CLKF Q EN_LAT}}
     {x_fill0 fill_1 {}}
@@ -270,6 +265,14 @@ row cells hd {
     {x_busyi inv_1 {A BUSY_N Y BUSY}}
     {x_bd nand2_1 {A BUSY B DISC Y BD_N}}
     {x_tapr tapvpwrvgnd_1 {}}
+}
+
+# Starved pair and the current sources of the delay stages
+row osc_n n {
+    {tap}
+    {MOSCB n 0.5 2 IOSC IOSC VSS} {MOSCC n 4 3 VSS IOSC VSS}
+    {MSA_NS n 12 2 SA_S IOSC VSS} {MSB_NS n 6 2 VSS IOSC SB_S}
+    {tap}
 }
 
 # Nets of a row on each side: source and drain below, gates above
@@ -303,8 +306,15 @@ proc row_nets {name side} {
 
 # Tracks of one channel from the lane table, returning the count
 proc assign_tracks {name side bottom} {
-    global lane track pitch
+    global lane track pitch shield_lanes channel_bottom
+    set channel_bottom($name,$side) $bottom
     set count 0
+    if {[info exists shield_lanes($name,$side)]} {
+        foreach item $shield_lanes($name,$side) {
+            set index [lindex $item 0]
+            if {$index + 1 > $count} {set count [expr {$index + 1}]}
+        }
+    }
     foreach net [row_nets $name $side] {
         set index [expr {[info exists lane($name,$side,$net)] ? $lane($name,$side,$net) : 0}]
         set track($name,$side,$net) [expr {$bottom + $index * $pitch}]
@@ -352,16 +362,35 @@ proc draw_stubs {} {
 
 # Tracks and trunks
 proc draw_tracks {} {
-    global track span trunk_x trunk_ends
+    global track span trunk_x trunk_ends jumps channel_bottom pitch
     set missing {}
     foreach key [array names track] {
         lassign [split $key ,] name side net
+        if {[info exists jumps($key)]} continue
         lappend net_tracks($net) $track($key)
+    }
+
+    # Jump a track to its own riser, fed by a run in a lower channel
+    foreach key [array names jumps] {
+        lassign [split $key ,] name side net
+        lassign $jumps($key) riser_x run_channel run_lane
+        set run_y [expr {$channel_bottom($run_channel) + $run_lane * $pitch}]
+        set xs [lsort -real [list $trunk_x($net) $riser_x]]
+        rect m2 [expr {[lindex $xs 0] - 0.25}] [expr {$run_y - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$run_y + 0.15}]
+        square via2 $riser_x $run_y 0.28
+        square via2 $trunk_x($net) $run_y 0.28
+        square via2 $riser_x $track($key) 0.28
+        rect m3 [expr {$riser_x - 0.17}] [expr {$run_y - 0.17}] [expr {$riser_x + 0.17}] [expr {$track($key) + 0.17}]
+        lappend net_tracks($net) $run_y
+        lappend span($key) $riser_x
     }
     foreach key [array names track] {
         lassign [split $key ,] name side net
         set xs $span($key)
         set multi [expr {[llength $net_tracks($net)] > 1 || [info exists trunk_ends($net)]}]
+        if {[info exists jumps($key)]} {
+            set multi 0
+        }
         if {$multi} {
             if {![info exists trunk_x($net)]} {
                 if {$net ni $missing} {lappend missing $net}
@@ -404,7 +433,7 @@ proc draw_wells {} {
 # Capacitor array: one 2 x 2 um MIM unit per cell, a ring of dummies around the active block
 # Units on different bottom plates keep 1.34 um from capm to the other plate, hence the wider
 # steps where the bottom net changes.
-set unit_pitch_x 5.0
+set unit_pitch_x 5.9
 set array_x0 2.13
 set unit_rows {1.2 4.74 7.58 10.42 13.26 16.8 20.34}
 set array_columns {dummy OUTN A B OUTP dummy}
@@ -427,7 +456,8 @@ proc unit_y {row} {
 
 # Exit of one array net: a metal 4 lane up to a via at the core edge
 proc array_exit {net lane_x via_x bottom} {
-    global exit_y trunk_ends exit_x
+    global exit_y trunk_ends exit_x exit_via
+    if {[info exists exit_via($net)]} {set via_x $exit_via($net)}
     set exit_x($net) $via_x
     rect m4 [expr {$lane_x - 0.15}] $bottom [expr {$lane_x + 0.15}] [expr {$exit_y + 0.165}]
     rect m4 [expr {min($lane_x - 0.15, $via_x - 0.165)}] [expr {$exit_y - 0.165}] \
@@ -507,48 +537,106 @@ proc draw_capacitors {} {
         array_exit $bottom [expr {$cx + 2.36}] [expr {$cx + 2.26}] [unit_y $first]
     }
 
-    # Bring VSS out from a top dummy, stepping over the other exits
-    set lane_x [expr {[unit_x 1] + 1.6}]
-    set via_x [expr {[unit_x 2] - 1.13}]
-    set via_y [expr {$exit_y + 0.7}]
-    rect m4 [expr {$lane_x - 0.15}] [unit_y $top_row] [expr {$lane_x + 0.15}] [expr {$via_y + 0.15}]
-    rect m4 [expr {$lane_x - 0.15}] [expr {$via_y - 0.165}] [expr {$via_x + 0.165}] [expr {$via_y + 0.165}]
-    square via3 $via_x $via_y 0.32
-    rect m3 [expr {$via_x - 0.17}] [expr {$via_y - 0.19}] [expr {$via_x + 0.17}] [expr {$via_y + 0.19}]
-    lappend trunk_ends(VSS) $via_y
+    # Shield each pair of neighbouring active columns with a VSS lane on metal 4
+    # The lane runs from the bottom dummy row to the exits and lands on the VSS plates of both
+    # dummy rows, so the top plate of one column never faces the bottom plate of the next. A metal 3
+    # strip below it parts the bottom plates, kept 1.34 um from either column's capm.
+    for {set column 1} {$column < 4} {incr column} {
+        set x [expr {[unit_x $column] + 3.11}]
+        rect m4 [expr {$x - 0.2}] [expr {[unit_y 0] - 0.3}] [expr {$x + 0.2}] [expr {$exit_y + 0.165}]
+        foreach row [list 0 $top_row] {square via3 $x [unit_y $row] 0.32}
+        rect m3 [expr {$x - 0.76}] [unit_y 0] [expr {$x - 0.31}] [unit_y $top_row]
+    }
+
+    # Take VSS straight down into the top dummy row
+    lappend trunk_ends(VSS) [unit_y $top_row]
 }
 
 # Route table
 array set lane {
-    switches,sd,A 1 switches,sd,B 4 switches,sd,LATN 3 switches,sd,LATP 5 switches,sd,TH_BOT 3 switches,sd,TH_ENB 2 switches,sd,VCM 2 switches,sd,VSS 0 switches,sd,VTH 1
-    switches,g,AZ_IN 0 switches,g,AZ_LAT 0 switches,g,TH_EN 1 switches,g,TH_ENB 0
-    pair,sd,IPRE 1 pair,sd,ON 2 pair,sd,OP 3 pair,sd,TAIL 1 pair,sd,TAIL1 1 pair,sd,TAIL2 1 pair,sd,VSS 0
-    pair,g,A 4 pair,g,B 5 pair,g,IPRE 1 pair,g,RANGE 0 pair,g,VDD 2 pair,g,VSS 3
-    loads_inner,sd,ON 1 loads_inner,sd,OP 1 loads_inner,sd,TH_ENB 2 loads_inner,sd,VDD 0
-    loads_inner,g,ON 0 loads_inner,g,OP 1 loads_inner,g,TH_EN 0
-    loads_outer,sd,ON 1 loads_outer,sd,OP 1 loads_outer,sd,VDD 0
-    loads_outer,g,ON 0 loads_outer,g,OP 1
-    latch_n,sd,DRN 4 latch_n,sd,DRP 1 latch_n,sd,TAILN 3 latch_n,sd,VSS 0 latch_n,sd,XN 2 latch_n,sd,XP 2
-    latch_n,g,LATN 3 latch_n,g,LATP 4 latch_n,g,STROBE 0 latch_n,g,VSS 1 latch_n,g,XN 2 latch_n,g,XP 0
-    latch_p,sd,DEC 2 latch_p,sd,DEC_PA 1 latch_p,sd,SETN 2 latch_p,sd,SETP 1 latch_p,sd,STROBE_B 1 latch_p,sd,VDD 0 latch_p,sd,XN 1 latch_p,sd,XP 3
-    latch_p,g,STROBE 0 latch_p,g,STROBE_B 3 latch_p,g,XN 2 latch_p,g,XP 1
-    logic_n,sd,DEC 4 logic_n,sd,DEC_D 1 logic_n,sd,DEC_NA 2 logic_n,sd,DISC 3 logic_n,sd,DISCB 1 logic_n,sd,DLD1 2 logic_n,sd,SA_M 1 logic_n,sd,SA_S 3 logic_n,sd,SB_S 4 logic_n,sd,SETN 2 logic_n,sd,SETP 1 logic_n,sd,SO_N1 5 logic_n,sd,SO_N2 1 logic_n,sd,STROBE 2 logic_n,sd,STROBE_B 1 logic_n,sd,VSS 0
-    logic_n,g,BD_N 0 logic_n,g,DEC 1 logic_n,g,DEC_D 0 logic_n,g,DISC 5 logic_n,g,DISCB 3 logic_n,g,DLD1 1 logic_n,g,IOSC 4 logic_n,g,RANGE 0 logic_n,g,SETN 3 logic_n,g,SETP 4 logic_n,g,SLOW_N 2 logic_n,g,START_N 1 logic_n,g,STROBE 6 logic_n,g,STROBE_B 3 logic_n,g,XN 1 logic_n,g,XP 2
-    logic_p,sd,CLKD_N 1 logic_p,sd,DEC_D 2 logic_p,sd,DISC 2 logic_p,sd,DISCB 3 logic_p,sd,DLD1 1 logic_p,sd,DLY1 1 logic_p,sd,DLY2 1 logic_p,sd,MQB_P0 1 logic_p,sd,MQ_P0 1 logic_p,sd,SO_P1 3 logic_p,sd,STROBE 1 logic_p,sd,VDD 0
-    logic_p,g,BD_N 2 logic_p,g,CLKF 0 logic_p,g,DEC 2 logic_p,g,DEC_D 1 logic_p,g,DISC 4 logic_p,g,DISCB 2 logic_p,g,DLD1 2 logic_p,g,DLY1 0 logic_p,g,DLY2 0 logic_p,g,RANGE 1 logic_p,g,SETN 3 logic_p,g,SETP 3 logic_p,g,SLOW_N 3 logic_p,g,START_N 1
-    osc_n,sd,CLKD_N 1 osc_n,sd,DLY1 1 osc_n,sd,DLY2 1 osc_n,sd,IOSC 1 osc_n,sd,VSS 0
-    osc_n,g,CLKF 0 osc_n,g,DLY1 0 osc_n,g,DLY2 0 osc_n,g,IOSC 1
-    cells,sd,BUSY 4 cells,sd,BUSY_CLR 5 cells,sd,BUSY_N 5 cells,sd,CLK40 7 cells,sd,CLKD_N 1 cells,sd,CLKF 4 cells,sd,CLKF_N 3 cells,sd,DISC 2 cells,sd,EN_D 2 cells,sd,EN_LAT 1 cells,sd,RANGE 6 cells,sd,RANGE_B 0 cells,sd,START 0 cells,sd,START_N 3 cells,sd,STROBE_EN 0 cells,sd,VSS 5
-    cells,g,BD_N 5 cells,g,BUSY 2 cells,g,BUSY_N 3 cells,g,CLKF 4 cells,g,CLKF_N 3 cells,g,DISC 3 cells,g,EN_D 2 cells,g,EN_LAT 1 cells,g,HOLD 2 cells,g,RANGE_B 0 cells,g,SLOW_N 0 cells,g,START 4 cells,g,START_N 1 cells,g,VDD 5
+    switches,sd,A 2 switches,sd,B 2 switches,sd,LATN 2 switches,sd,LATP 2 switches,sd,TH_BOT 2 switches,sd,TH_ENB 3 switches,sd,VCM 1 switches,sd,VSS 0 switches,sd,VTH 3 switches,g,AZ_IN 0 switches,g,AZ_LAT 1 switches,g,TH_EN 2 switches,g,TH_ENB 3
+    pair,sd,IPRE 1 pair,sd,ON 2 pair,sd,OP 3 pair,sd,TAIL 1 pair,sd,TAIL1 1 pair,sd,TAIL2 1 pair,sd,VSS 0 pair,g,A 4 pair,g,B 6 pair,g,IPRE 1 pair,g,RANGE 0 pair,g,VDD 2 pair,g,VSS 3
+    loads_inner,sd,ON 1 loads_inner,sd,OP 1 loads_inner,sd,TH_ENB 2 loads_inner,sd,VDD 0 loads_inner,g,ON 0 loads_inner,g,OP 1 loads_inner,g,TH_EN 0
+    loads_outer,sd,ON 1 loads_outer,sd,OP 1 loads_outer,sd,VDD 0 loads_outer,g,ON 0 loads_outer,g,OP 1
+    latch_n,sd,DEC 4 latch_n,sd,DEC_NA 6 latch_n,sd,DISC 8 latch_n,sd,DISCB 3 latch_n,sd,DLD1 8 latch_n,sd,DRN 4 latch_n,sd,DRP 10 latch_n,sd,SA_M 7 latch_n,sd,SA_S 6 latch_n,sd,SETN 4 latch_n,sd,SETP 4 latch_n,sd,TAILN 9 latch_n,sd,VSS 0 latch_n,sd,XN 4 latch_n,sd,XP 6 latch_n,g,DEC 5 latch_n,g,DISC 10 latch_n,g,DISCB 9 latch_n,g,LATN 3 latch_n,g,LATP 1 latch_n,g,RANGE 0 latch_n,g,SETN 9 latch_n,g,SETP 0 latch_n,g,STROBE 6 latch_n,g,VSS 0 latch_n,g,XN 7 latch_n,g,XP 8
+    latch_p,sd,DEC 2 latch_p,sd,DISC 8 latch_p,sd,DISCB 2 latch_p,sd,DLD1 6 latch_p,sd,MQB_P0 1 latch_p,sd,MQ_P0 7 latch_p,sd,SETN 4 latch_p,sd,SETP 4 latch_p,sd,VDD 0 latch_p,sd,XN 2 latch_p,sd,XP 4 latch_p,g,DEC 0 latch_p,g,DISC 1 latch_p,g,DISCB 8 latch_p,g,SETN 6 latch_p,g,SETP 0 latch_p,g,STROBE 0 latch_p,g,XN 2 latch_p,g,XP 4
+    logic_p,sd,CLKD_N 3 logic_p,sd,DEC_D 1 logic_p,sd,DLD1 2 logic_p,sd,DLY1 1 logic_p,sd,DLY2 2 logic_p,sd,SO_P1 4 logic_p,sd,STROBE 2 logic_p,sd,VDD 0 logic_p,g,BD_N 1 logic_p,g,CLKF 2 logic_p,g,DEC_D 3 logic_p,g,DLD1 4 logic_p,g,DLY1 1 logic_p,g,DLY2 3 logic_p,g,RANGE 2 logic_p,g,SLOW_N 0 logic_p,g,START_N 0
+    logic_n,sd,CLKD_N 4 logic_n,sd,DEC_D 1 logic_n,sd,DLY1 1 logic_n,sd,DLY2 3 logic_n,sd,SB_S 2 logic_n,sd,SO_N1 4 logic_n,sd,SO_N2 5 logic_n,sd,STROBE 2 logic_n,sd,VSS 0 logic_n,g,BD_N 1 logic_n,g,CLKF 1 logic_n,g,DEC_D 2 logic_n,g,DLD1 1 logic_n,g,DLY1 2 logic_n,g,DLY2 3 logic_n,g,SLOW_N 0 logic_n,g,START_N 0
+    cells,sd,BUSY 8 cells,sd,BUSY_CLR 9 cells,sd,BUSY_N 3 cells,sd,CLK40 4 cells,sd,CLKD_N 0 cells,sd,CLKF 4 cells,sd,CLKF_N 5 cells,sd,DISC 9 cells,sd,EN_D 6 cells,sd,EN_LAT 7 cells,sd,RANGE 1 cells,sd,RANGE_B 2 cells,sd,START 1 cells,sd,START_N 0 cells,sd,STROBE_EN 3 cells,sd,VSS 0 cells,g,BD_N 4 cells,g,BUSY 9 cells,g,BUSY_N 10 cells,g,CLKF 3 cells,g,CLKF_N 2 cells,g,DISC 8 cells,g,EN_D 7 cells,g,EN_LAT 0 cells,g,HOLD 9 cells,g,RANGE_B 1 cells,g,SLOW_N 2 cells,g,START 6 cells,g,START_N 5 cells,g,VDD 0
+    osc_n,sd,IOSC 2 osc_n,sd,SA_S 1 osc_n,sd,SB_S 2 osc_n,sd,VSS 0 osc_n,g,IOSC 0
 }
 array set trunk_x {
-    A 10.19 B 15.19 BD_N 28.05 BUSY 31.05 BUSY_N 31.80 CLKD_N 30.30
-    CLKF 0.00 CLKF_N -0.70 DEC 12.50 DEC_D 15.40 DISC 9.70 DISCB 7.40
-    DLD1 13.45 DLY1 22.45 DLY2 25.85 EN_D -1.40 EN_LAT -2.10 IOSC 6.65
-    IPRE 18.85 LATN 5.19 LATP 20.19 ON 9.39 OP 24.39 RANGE 0.70
-    RANGE_B -2.85 SETN 3.40 SETP 5.20 SLOW_N 28.80 START 32.55 START_N 29.55
-    STROBE 14.65 STROBE_B 8.95 TH_BOT 19.39 TH_EN 13.95 TH_ENB 13.20 VDD 11.75
-    VSS 11.00 XN 4.45 XP 5.90
+    A 13.30 B 17.89 BD_N 9.70 BUSY 31.05 BUSY_N 31.80 CLKD_N 12.85
+    CLKF 28.80 CLKF_N 32.55 DEC 2.35 DEC_D 5.85 DISC 28.05 DISCB 28.80
+    DLD1 6.60 DLY1 13.60 DLY2 14.35 EN_D 33.30 EN_LAT 34.05 IOSC 6.05
+    IPRE 20.85 LATN 5.19 LATP 23.79 ON 7.00 OP 27.99 RANGE -1.00
+    RANGE_B 34.80 SA_S -1.75 SB_S 30.30 SETN 8.10 SETP 25.95 SLOW_N 0.40
+    START 35.55 START_N 29.55 STROBE 3.75 TH_BOT 22.09 TH_EN 20.10 TH_ENB 19.35
+    VDD 11.75 VSS 11.00 XN 13.15 XP 9.50
+}
+
+# VSS shields: metal 2 lanes in a channel (lane, x range, via to a VSS trunk) and metal 3 lanes
+# on both sides of the trunks of the floating inputs
+array set shield_lanes {
+    pair,sd {{4 7.5 12.9 11.0}}
+    pair,g {{5 7.6 13.7 11.0} {7 9.0 18.3 11.0}}
+    latch_n,sd {{2 4.8 15.5 11.0}}
+    latch_n,g {{2 13.6 24.2 15.25} {4 13.6 20.1 15.25}}
+}
+array set exit_via {LATN 5.19 ON 7.0 A 13.3}
+set shielded_trunks {A B LATN LATP}
+
+# LATN leaves its trunk low in the channel below the latch and rises beside the input quad,
+# clear of the gate stubs of the latch logic
+array set jumps {latch_n,g,LATN {14.56 latch_n,sd 1}}
+
+proc draw_shields {} {
+    global shield_lanes channel_bottom pitch shielded_trunks trunk_x track
+    foreach key [array names shield_lanes] {
+        foreach item $shield_lanes($key) {
+            lassign $item index x1 x2 via_x
+            set y [expr {$channel_bottom($key) + $index * $pitch}]
+            rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+            square via2 $via_x $y 0.28
+        }
+    }
+    foreach net $shielded_trunks {
+        set top 0
+        foreach key [array names track *,$net] {
+            if {$track($key) > $top} {set top $track($key)}
+        }
+        if {$net eq "LATN"} {set top [expr {$channel_bottom(latch_n,sd) + 2 * $pitch}]}
+        if {$net eq "LATP"} {set top [expr {$top + $pitch}]}
+        set offset [expr {$net in {A B} ? 0.72 : 0.69}]
+        set half [expr {$net in {A B} ? 0.15 : 0.21}]
+        foreach side [list -$offset $offset] {
+            set x [expr {$trunk_x($net) + $side}]
+            rect m3 [expr {$x - $half}] [unit_y 6] [expr {$x + $half}] [expr {$top + 0.17}]
+        }
+    }
+
+    # Lift A and B onto metal 4 over a VSS plate where they pass the drains of the input pair
+    foreach net {A B} {
+        set x $trunk_x($net)
+        set low [expr {$track(switches,sd,$net) + 0.6}]
+        set high [expr {$track(pair,g,$net) - 0.6}]
+        box [um [expr {$x - 0.17}]] [um [expr {$low + 0.25}]] [um [expr {$x + 0.17}]] [um [expr {$high - 0.25}]]
+        erase m3
+        rect m3 [expr {$x - 0.19}] [expr {$low - 0.25}] [expr {$x + 0.19}] [expr {$low + 0.25}]
+        rect m3 [expr {$x - 0.19}] [expr {$high - 0.25}] [expr {$x + 0.19}] [expr {$high + 0.25}]
+        rect m3 [expr {$x - 0.9}] [expr {$low + 0.55}] [expr {$x + 0.9}] [expr {$high - 0.55}]
+        rect m4 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
+        square via3 $x $low 0.32
+        square via3 $x $high 0.32
+    }
+
+    # Shield the LATN riser from the VSS lane under its run to the lane over its track
+    set bottom $channel_bottom(latch_n,sd)
+    set top [expr {$track(latch_n,g,LATN) + $pitch}]
+    foreach x {13.87 15.25} {
+        rect m3 [expr {$x - 0.21}] [expr {$bottom - 0.21}] [expr {$x + 0.21}] [expr {$top + 0.21}]
+        square via2 $x $bottom 0.28
+    }
 }
 
 # Build
@@ -559,6 +647,7 @@ set core_top [build_rows $core_bottom]
 draw_wells
 draw_stubs
 set missing [draw_tracks]
+draw_shields
 if {[llength $missing]} {puts "no trunk for: $missing"}
 # List each net's stubs per channel when PIAZ_LAYOUT_SPANS names a file, to plan the route table
 if {[info exists ::env(PIAZ_LAYOUT_SPANS)]} {

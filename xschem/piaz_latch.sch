@@ -13,7 +13,7 @@ C {opin.sym} 2560 -130 0 0 {name=p7 lab=DEC}
 C {iopin.sym} 240 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 660 200 0 0 {name=p5 lab=VSS}
 T {Clocked regenerative latch} 200 -560 0 0 0.4 0.4 {}
-T {STROBE high evaluates INP - INN into XN and XP. The SR latch holds DISC while STROBE is low. DEC pulses once a decision is made.} 200 -520 0 0 0.25 0.25 {}
+T {STROBE high evaluates INP - INN into XN and XP. The SR latch holds DISC while STROBE is low. DEC is high from the decision until XN and XP are reset.} 200 -520 0 0 0.25 0.25 {}
 T {StrongARM stage} 200 -440 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -250 0 0 {name=MRXN
 L=0.15
@@ -443,8 +443,8 @@ N 1590 160 1650 160 {}
 C {lab_wire.sym} 1630 160 0 0 {name=l176 lab=DISCB}
 T {MQ, MQB: minimum NOR pair, holds DISC while STROBE is low} 1400 270 0 0 0.2 0.2 {}
 T {Decision flag} 1900 -440 0 0 0.4 0.4 {}
-T {DEC = STROBE and not (XN and XP). It falls with the strobe, without waiting for the reset.} 1900 -400 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1950 -270 0 0 {name=MSBIP
+T {DEC = not (XN and XP). It falls only once the reset has recharged the low side, which sets the shortest low phase of STROBE in the fast range.} 1900 -400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=MDECP0
 L=0.15
 W=0.42
 nf=1
@@ -457,9 +457,16 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-N 1970 -270 1990 -270 {}
-C {lab_pin.sym} 1990 -270 0 1 {name=l182 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1950 -190 0 0 {name=MSBIN
+N 1980 -300 1960 -300 {}
+C {lab_pin.sym} 1960 -300 0 0 {name=l401 lab=XN}
+N 2020 -330 2020 -350 {}
+C {lab_pin.sym} 2020 -350 0 0 {name=l402 lab=VDD}
+N 2020 -270 2020 -250 {}
+C {lab_pin.sym} 2020 -250 0 0 {name=l403 lab=DEC}
+N 2020 -300 2040 -300 {}
+C {lab_pin.sym} 2040 -300 0 1 {name=l404 lab=VDD}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -300 0 0 {name=MDECP1
 L=0.15
 W=0.42
 nf=1
@@ -470,22 +477,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X}
-N 1970 -190 1990 -190 {}
-C {lab_pin.sym} 1990 -190 0 1 {name=l185 lab=VSS}
-N 1970 -300 1970 -320 {}
-C {lab_pin.sym} 1970 -320 0 0 {name=l187 lab=VDD}
-N 1970 -160 1970 -140 {}
-C {lab_pin.sym} 1970 -140 0 0 {name=l189 lab=VSS}
-N 1930 -270 1930 -190 {}
-N 1910 -230 1930 -230 {}
-C {lab_pin.sym} 1910 -230 0 0 {name=l192 lab=STROBE}
-N 1970 -240 1970 -220 {}
-N 1970 -230 2030 -230 {}
-T {MSBI: minimum, little strobe load} 1910 -120 0 0 0.2 0.2 {}
-C {lab_wire.sym} 2010 -230 0 0 {name=l196 lab=STROBE_B}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 -280 0 0 {name=MDECP0
+N 2120 -300 2100 -300 {}
+C {lab_pin.sym} 2100 -300 0 0 {name=l405 lab=XP}
+N 2160 -330 2160 -350 {}
+C {lab_pin.sym} 2160 -350 0 0 {name=l406 lab=VDD}
+N 2160 -270 2160 -250 {}
+C {lab_pin.sym} 2160 -250 0 0 {name=l407 lab=DEC}
+N 2160 -300 2180 -300 {}
+C {lab_pin.sym} 2180 -300 0 1 {name=l408 lab=VDD}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -160 0 0 {name=MDECN0
 L=0.15
 W=0.84
 nf=1
@@ -496,11 +499,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=nfet_01v8
 spiceprefix=X}
-N 2220 -280 2240 -280 {}
-C {lab_pin.sym} 2240 -280 0 1 {name=l199 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 -280 0 0 {name=MDECP1
+N 1980 -160 1960 -160 {}
+C {lab_pin.sym} 1960 -160 0 0 {name=l409 lab=XN}
+N 2020 -190 2020 -210 {}
+C {lab_pin.sym} 2020 -210 0 0 {name=l410 lab=DEC}
+N 2020 -130 2020 -110 {}
+C {lab_pin.sym} 2020 -110 0 0 {name=l411 lab=DEC_NA}
+N 2020 -160 2040 -160 {}
+C {lab_pin.sym} 2040 -160 0 1 {name=l412 lab=VSS}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -40 0 0 {name=MDECN1
 L=0.15
 W=0.84
 nf=1
@@ -511,102 +521,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-N 2340 -280 2360 -280 {}
-C {lab_pin.sym} 2360 -280 0 1 {name=l202 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 -190 0 0 {name=MDECP2
-L=0.15
-W=0.84
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-N 2340 -190 2360 -190 {}
-C {lab_pin.sym} 2360 -190 0 1 {name=l205 lab=VDD}
-N 2220 -310 2220 -330 {}
-N 2220 -330 2340 -330 {}
-N 2340 -310 2340 -330 {}
-C {lab_pin.sym} 2220 -330 0 0 {name=l209 lab=VDD}
-N 2220 -250 2220 -230 {}
-N 2220 -230 2340 -230 {}
-N 2340 -230 2340 -250 {}
-N 2340 -230 2340 -220 {}
-C {lab_wire.sym} 2280 -230 0 0 {name=l214 lab=DEC_PA}
-N 2180 -280 2160 -280 {}
-C {lab_pin.sym} 2160 -280 0 0 {name=l216 lab=XN}
-N 2300 -280 2280 -280 {}
-C {lab_pin.sym} 2280 -280 0 0 {name=l218 lab=XP}
-N 2300 -190 2280 -190 {}
-C {lab_pin.sym} 2280 -190 0 0 {name=l220 lab=STROBE_B}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 -80 0 0 {name=MDECN0
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-N 2340 -80 2360 -80 {}
-C {lab_pin.sym} 2360 -80 0 1 {name=l223 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2320 -10 0 0 {name=MDECN1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-N 2340 -10 2360 -10 {}
-C {lab_pin.sym} 2360 -10 0 1 {name=l226 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 -80 0 0 {name=MDECN2
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-N 2480 -80 2500 -80 {}
-C {lab_pin.sym} 2500 -80 0 1 {name=l229 lab=VSS}
-N 2340 -160 2340 -130 {}
-N 2340 -130 2340 -110 {}
-N 2340 -130 2480 -130 {}
-N 2480 -130 2480 -110 {}
-N 2340 -50 2340 -40 {}
-C {lab_wire.sym} 2340 -45 0 0 {name=l235 lab=DEC_NA}
-N 2340 20 2340 40 {}
-C {lab_pin.sym} 2340 40 0 0 {name=l237 lab=VSS}
-N 2480 -50 2480 -30 {}
-C {lab_pin.sym} 2480 -30 0 0 {name=l239 lab=VSS}
-N 2300 -80 2280 -80 {}
-C {lab_pin.sym} 2280 -80 0 0 {name=l241 lab=XN}
-N 2300 -10 2280 -10 {}
-C {lab_pin.sym} 2280 -10 0 0 {name=l243 lab=XP}
-N 2440 -80 2420 -80 {}
-C {lab_pin.sym} 2420 -80 0 0 {name=l245 lab=STROBE_B}
-N 2480 -130 2560 -130 {}
-T {pull-ups W 0.84: series pair sized up} 2380 -300 0 0 0.2 0.2 {}
-T {MDECN2 clears the flag as soon as the strobe falls} 2500 -60 0 0 0.2 0.2 {}
-T {pull-downs minimum} 2360 60 0 0 0.2 0.2 {}
+N 1980 -40 1960 -40 {}
+C {lab_pin.sym} 1960 -40 0 0 {name=l413 lab=XP}
+N 2020 -70 2020 -90 {}
+C {lab_pin.sym} 2020 -90 0 0 {name=l414 lab=DEC_NA}
+N 2020 -10 2020 10 {}
+C {lab_pin.sym} 2020 10 0 0 {name=l415 lab=VSS}
+N 2020 -40 2040 -40 {}
+C {lab_pin.sym} 2040 -40 0 1 {name=l416 lab=VSS}
+
+T {weak pull-ups W 0.42, strong pull-downs W 0.84: the flag trips only when one side is well below the set inverters,} 1900 60 0 0 0.2 0.2 {}
+T {never on the common droop of XN and XP, so the loop cannot reset the latch before the SR latch is set} 1900 80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2560 -130 0 1 {name=l398 lab=DEC}

@@ -66,7 +66,7 @@ N 1140 -410 1140 -180 {}
 N 1140 -180 1180 -180 {}
 C {lab_wire.sym} 1060 -410 0 0 {name=l48 lab=EN_LAT}
 C {sky130_fd_pr/pfet_01v8.sym} 720 -140 0 0 {name=MDL0P
-L=2.5
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -119,7 +119,7 @@ spiceprefix=X}
 N 880 -140 900 -140 {}
 C {lab_pin.sym} 900 -140 0 1 {name=l65 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 860 -60 0 0 {name=MDL1N
-L=2.5
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -142,7 +142,7 @@ N 820 -100 840 -100 {}
 N 880 -110 880 -90 {}
 N 880 -100 960 -100 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -140 0 0 {name=MDL2P
-L=2.5
+L=0.5
 W=0.42
 nf=1
 mult=1
@@ -182,8 +182,8 @@ N 1020 -100 1100 -100 {}
 N 680 -100 700 -100 {}
 C {lab_wire.sym} 800 -100 0 0 {name=l92 lab=DLY1}
 C {lab_wire.sym} 940 -100 0 0 {name=l93 lab=DLY2}
-T {MDL0 to MDL2: W 0.42 L 2.5 inverters set the start pulse near 2.5 ns,} 680 20 0 0 0.2 0.2 {}
-T {longer than a slow first decision} 680 40 0 0 0.2 0.2 {}
+T {MDL0N, MDL1P, MDL2N: W 0.42 L 2.5 set the start pulse near 2.5 ns, longer than a slow first decision.} 680 20 0 0 0.2 0.2 {}
+T {MDL0P, MDL1N, MDL2P: L 0.5, so the chain recovers inside the low half of CLK40 at ss} 680 40 0 0 0.2 0.2 {}
 N 1100 -100 1120 -100 {}
 N 1120 -100 1120 -220 {}
 N 1120 -220 1180 -220 {}
@@ -346,7 +346,7 @@ N 720 250 700 250 {}
 C {lab_pin.sym} 700 250 0 0 {name=l183 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 700 310 0 0 {name=MSA_NS
 L=2
-W=10
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -370,8 +370,8 @@ N 680 310 660 310 {}
 N 660 310 660 380 {}
 C {lab_wire.sym} 720 220 0 0 {name=l196 lab=SA_M}
 C {lab_wire.sym} 720 280 0 0 {name=l197 lab=SA_S}
-T {MSA_NS, MSB_NS: W 10 L 2 starving sources, the IOSC ratio sets the loop period, widened from W 4.2 for the drawn core wiring on DLD1 and DEC_D} 540 470 0 0 0.2 0.2 {}
-T {MSA_P1, MSA_N1: hold the pair idle in the slow range. Other switches minimum.} 540 490 0 0 0.2 0.2 {}
+T {MSA_NS W 12, MSB_NS W 6 (L 2): the IOSC ratio sets the loop period. MSB_NS starves the low phase of STROBE, so it is the weaker one.} 540 470 0 0 0.2 0.2 {}
+T {MSA_P1, MSA_N1: hold the pair idle in the slow range. MSB_P W 0.84 for the DEC_D rise at ss. Other switches minimum.} 540 490 0 0 0.2 0.2 {}
 N 820 160 880 160 {}
 N 880 160 960 160 {}
 N 960 160 980 160 {}
@@ -396,7 +396,7 @@ N 920 250 920 270 {}
 C {lab_pin.sym} 920 270 0 0 {name=l209 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MSB_P
 L=0.15
-W=0.42
+W=0.84
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,7 +426,7 @@ N 1020 190 1040 190 {}
 C {lab_pin.sym} 1040 190 0 1 {name=l215 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 250 0 0 {name=MSB_NS
 L=2
-W=10
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -476,7 +476,7 @@ T {Strobe driver} 1400 0 0 0 0.4 0.4 {}
 T {STROBE = not (SLOW_N and START_N and (BD_N or DEC_D))} 1400 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 200 0 0 {name=MSOP0
 L=0.15
-W=1
+W=0.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -504,7 +504,7 @@ model=pfet_01v8
 spiceprefix=X}
 N 1500 200 1520 200 {}
 C {lab_pin.sym} 1520 200 0 1 {name=l247 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 140 0 0 {name=MSOP2
+C {sky130_fd_pr/pfet_01v8.sym} 1600 140 0 0 {name=MSOP3
 L=0.15
 W=2
 nf=1
@@ -519,7 +519,7 @@ model=pfet_01v8
 spiceprefix=X}
 N 1620 140 1640 140 {}
 C {lab_pin.sym} 1640 140 0 1 {name=l250 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MSOP3
+C {sky130_fd_pr/pfet_01v8.sym} 1600 200 0 0 {name=MSOP2
 L=0.15
 W=2
 nf=1
@@ -620,9 +620,9 @@ C {lab_pin.sym} 1320 200 0 0 {name=l288 lab=SLOW_N}
 N 1460 200 1440 200 {}
 C {lab_pin.sym} 1440 200 0 0 {name=l290 lab=START_N}
 N 1580 140 1560 140 {}
-C {lab_pin.sym} 1560 140 0 0 {name=l292 lab=BD_N}
+C {lab_pin.sym} 1560 140 0 0 {name=l292 lab=DEC_D}
 N 1580 200 1560 200 {}
-C {lab_pin.sym} 1560 200 0 0 {name=l294 lab=DEC_D}
+C {lab_pin.sym} 1560 200 0 0 {name=l294 lab=BD_N}
 N 1460 320 1440 320 {}
 C {lab_pin.sym} 1440 320 0 0 {name=l296 lab=SLOW_N}
 N 1460 380 1440 380 {}
@@ -631,10 +631,10 @@ N 1460 440 1440 440 {}
 C {lab_pin.sym} 1440 440 0 0 {name=l300 lab=BD_N}
 N 1580 440 1560 440 {}
 C {lab_pin.sym} 1560 440 0 0 {name=l302 lab=DEC_D}
-T {pull-downs W 1.5, pull-ups W 1 (W 2 in the series pair),} 1680 320 0 0 0.2 0.2 {}
-T {sized for about 20 fF of STROBE wiring and latch gates.} 1680 340 0 0 0.2 0.2 {}
+T {pull-downs W 1.5, start pull-up W 1, series pair W 2, sized for about 20 fF of STROBE wiring} 1680 320 0 0 0.2 0.2 {}
+T {and latch gates. MSOP0 W 0.6: the 40 MHz edge needs little, and SLOW_N toggles every cycle.} 1680 340 0 0 0.2 0.2 {}
 T {DEC_D drives the driver directly, so the loop edge} 1680 360 0 0 0.2 0.2 {}
-T {passes no extra gate.} 1680 380 0 0 0.2 0.2 {}
+T {passes no extra gate. MSOP2 (BD_N) sits next to STROBE, so SO_P1 stays idle in the slow range.} 1680 380 0 0 0.2 0.2 {}
 N 100 560 140 560 {}
 C {lab_pin.sym} 140 560 0 1 {name=l308 lab=VDD}
 N 100 600 140 600 {}
