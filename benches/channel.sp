@@ -15,7 +15,7 @@ PIAZ whole channel with its logic, slow range
 .include benches/include/outputs.inc
 .include spice/piaz_pixel.spice
 
-.param vth=0.055
+.param vth=0.105
 .param range=0
 .param tpk=60n
 

@@ -12,7 +12,7 @@ PIAZ whole channel with its logic, fast range
 .include benches/include/outputs.inc
 .include spice/piaz_pixel.spice
 
-.param vth=0.055
+.param vth=0.105
 .param range=1
 .param tpk=29n
 

@@ -9,7 +9,7 @@ PIAZ whole channel, one baseline phase and one 10 ke- hit
 .include benches/include/outputs.inc
 .include spice/piaz_pixel.spice
 
-.param vth=0.055
+.param vth=0.105
 .param range=0
 .param tpk={60n-31n*range}
 

@@ -13,7 +13,7 @@ PIAZ late hit just before a baseline phase
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vth=0.055
+.param vth=0.105
 .param range=0
 .param nsettle=4
 

@@ -8,7 +8,7 @@ PIAZ threshold shift with 5 nA of sensor leakage
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vth=0.055
+.param vth=0.105
 .param range=0
 .param qe=2000
 .param tpk=60n

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Bias: mirrors from IREF and references} 0 -200 0 0 0.4 0.4 {}
-T {RANGE is not used here: the IKRUM units switch at the tail in piaz_csa, together with the compensation mirror} 0 -160 0 0 0.4 0.4 {}
+T {RANGE adds six IPRE units in the fast range; the IKRUM units switch at the tail in piaz_csa} 0 -160 0 0 0.4 0.4 {}
 C {devices/ipin.sym} -100 100 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} -100 140 0 0 {name=p2 lab=RANGE}
 C {devices/opin.sym} -100 180 0 0 {name=p3 lab=VCM}
@@ -865,3 +865,242 @@ C {devices/lab_pin.sym} 1760 1140 3 0 {name=l155 sig_type=std_logic lab=KS3}
 N 1760 1230 1760 1260 {lab=VSS}
 C {devices/lab_pin.sym} 1760 1260 1 0 {name=l156 sig_type=std_logic lab=VSS}
 T {Wire loads are estimates until layout: 1 fF on each bias net, 0.3 fF inside the IKRUM stack} 0 1120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1480 0 0 {name=M32
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 1450 220 1420 {lab=VDD}
+C {devices/lab_pin.sym} 220 1420 3 0 {name=l157 sig_type=std_logic lab=VDD}
+N 180 1480 150 1480 {lab=VBP}
+C {devices/lab_pin.sym} 150 1480 0 1 {name=l158 sig_type=std_logic lab=VBP}
+N 220 1510 220 1540 {lab=IPRE_FCAS}
+C {devices/lab_pin.sym} 220 1540 1 0 {name=l159 sig_type=std_logic lab=IPRE_FCAS}
+N 220 1480 250 1480 {lab=VDD}
+C {devices/lab_pin.sym} 250 1480 0 0 {name=l160 sig_type=std_logic lab=VDD}
+T {fast IPRE unit, 0.5 uA, copies the master} 140 1555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1480 0 0 {name=M33
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 480 1450 480 1420 {lab=VDD}
+C {devices/lab_pin.sym} 480 1420 3 0 {name=l161 sig_type=std_logic lab=VDD}
+N 440 1480 410 1480 {lab=VBP}
+C {devices/lab_pin.sym} 410 1480 0 1 {name=l162 sig_type=std_logic lab=VBP}
+N 480 1510 480 1540 {lab=IPRE_FCAS}
+C {devices/lab_pin.sym} 480 1540 1 0 {name=l163 sig_type=std_logic lab=IPRE_FCAS}
+N 480 1480 510 1480 {lab=VDD}
+C {devices/lab_pin.sym} 510 1480 0 0 {name=l164 sig_type=std_logic lab=VDD}
+T {fast IPRE unit, 0.5 uA, copies the master} 400 1555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1480 0 0 {name=M34
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 740 1450 740 1420 {lab=VDD}
+C {devices/lab_pin.sym} 740 1420 3 0 {name=l165 sig_type=std_logic lab=VDD}
+N 700 1480 670 1480 {lab=VBP}
+C {devices/lab_pin.sym} 670 1480 0 1 {name=l166 sig_type=std_logic lab=VBP}
+N 740 1510 740 1540 {lab=IPRE_FCAS}
+C {devices/lab_pin.sym} 740 1540 1 0 {name=l167 sig_type=std_logic lab=IPRE_FCAS}
+N 740 1480 770 1480 {lab=VDD}
+C {devices/lab_pin.sym} 770 1480 0 0 {name=l168 sig_type=std_logic lab=VDD}
+T {fast IPRE unit, 0.5 uA, copies the master} 660 1555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1480 0 0 {name=M35
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1000 1450 1000 1420 {lab=VDD}
+C {devices/lab_pin.sym} 1000 1420 3 0 {name=l169 sig_type=std_logic lab=VDD}
+N 960 1480 930 1480 {lab=VBP}
+C {devices/lab_pin.sym} 930 1480 0 1 {name=l170 sig_type=std_logic lab=VBP}
+N 1000 1510 1000 1540 {lab=IPRE_FCAS}
+C {devices/lab_pin.sym} 1000 1540 1 0 {name=l171 sig_type=std_logic lab=IPRE_FCAS}
+N 1000 1480 1030 1480 {lab=VDD}
+C {devices/lab_pin.sym} 1030 1480 0 0 {name=l172 sig_type=std_logic lab=VDD}
+T {fast IPRE unit, 0.5 uA, copies the master} 920 1555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 1480 0 0 {name=M36
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1260 1450 1260 1420 {lab=VDD}
+C {devices/lab_pin.sym} 1260 1420 3 0 {name=l173 sig_type=std_logic lab=VDD}
+N 1220 1480 1190 1480 {lab=VBP}
+C {devices/lab_pin.sym} 1190 1480 0 1 {name=l174 sig_type=std_logic lab=VBP}
+N 1260 1510 1260 1540 {lab=IPRE_FCAS}
+C {devices/lab_pin.sym} 1260 1540 1 0 {name=l175 sig_type=std_logic lab=IPRE_FCAS}
+N 1260 1480 1290 1480 {lab=VDD}
+C {devices/lab_pin.sym} 1290 1480 0 0 {name=l176 sig_type=std_logic lab=VDD}
+T {fast IPRE unit, 0.5 uA, copies the master} 1180 1555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1480 0 0 {name=M37
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1520 1450 1520 1420 {lab=VDD}
+C {devices/lab_pin.sym} 1520 1420 3 0 {name=l177 sig_type=std_logic lab=VDD}
+N 1480 1480 1450 1480 {lab=VBP}
+C {devices/lab_pin.sym} 1450 1480 0 1 {name=l178 sig_type=std_logic lab=VBP}
+N 1520 1510 1520 1540 {lab=IPRE_FCAS}
+C {devices/lab_pin.sym} 1520 1540 1 0 {name=l179 sig_type=std_logic lab=IPRE_FCAS}
+N 1520 1480 1550 1480 {lab=VDD}
+C {devices/lab_pin.sym} 1550 1480 0 0 {name=l180 sig_type=std_logic lab=VDD}
+T {fast IPRE unit, 0.5 uA, copies the master} 1440 1555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=M38
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 1670 220 1640 {lab=IPRE_FCAS}
+C {devices/lab_pin.sym} 220 1640 3 0 {name=l181 sig_type=std_logic lab=IPRE_FCAS}
+N 180 1700 150 1700 {lab=VCP}
+C {devices/lab_pin.sym} 150 1700 0 1 {name=l182 sig_type=std_logic lab=VCP}
+N 220 1730 220 1760 {lab=IPRE_F}
+C {devices/lab_pin.sym} 220 1760 1 0 {name=l183 sig_type=std_logic lab=IPRE_F}
+N 220 1700 250 1700 {lab=VDD}
+C {devices/lab_pin.sym} 250 1700 0 0 {name=l184 sig_type=std_logic lab=VDD}
+T {fast IPRE cascode, as the slow one} 140 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 1700 0 0 {name=M39
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 480 1670 480 1640 {lab=IPRE_F}
+C {devices/lab_pin.sym} 480 1640 3 0 {name=l185 sig_type=std_logic lab=IPRE_F}
+N 440 1700 410 1700 {lab=RANGE_N}
+C {devices/lab_pin.sym} 410 1700 0 1 {name=l186 sig_type=std_logic lab=RANGE_N}
+N 480 1730 480 1760 {lab=IPRE}
+C {devices/lab_pin.sym} 480 1760 1 0 {name=l187 sig_type=std_logic lab=IPRE}
+N 480 1700 510 1700 {lab=VDD}
+C {devices/lab_pin.sym} 510 1700 0 0 {name=l188 sig_type=std_logic lab=VDD}
+T {fast-range switch, PMOS: an NMOS one barely turns on at ss with IPRE near 0.9 V} 400 1775 0 0 0.2 0.2 {}
+C {devices/capa.sym} 720 1700 0 0 {name=C17
+m=1
+value=1f
+footprint=1206
+device="ceramic capacitor"}
+N 720 1670 720 1640 {lab=IPRE_FCAS}
+C {devices/lab_pin.sym} 720 1640 3 0 {name=l189 sig_type=std_logic lab=IPRE_FCAS}
+N 720 1730 720 1760 {lab=VSS}
+C {devices/lab_pin.sym} 720 1760 1 0 {name=l190 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 980 1700 0 0 {name=M40
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1000 1670 1000 1640 {lab=VDD}
+C {devices/lab_pin.sym} 1000 1640 3 0 {name=l191 sig_type=std_logic lab=VDD}
+N 960 1700 930 1700 {lab=RANGE}
+C {devices/lab_pin.sym} 930 1700 0 1 {name=l192 sig_type=std_logic lab=RANGE}
+N 1000 1730 1000 1760 {lab=RANGE_N}
+C {devices/lab_pin.sym} 1000 1760 1 0 {name=l193 sig_type=std_logic lab=RANGE_N}
+N 1000 1700 1030 1700 {lab=VDD}
+C {devices/lab_pin.sym} 1030 1700 0 0 {name=l194 sig_type=std_logic lab=VDD}
+T {RANGE inverter} 920 1775 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1700 0 0 {name=M41
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1260 1670 1260 1640 {lab=RANGE_N}
+C {devices/lab_pin.sym} 1260 1640 3 0 {name=l195 sig_type=std_logic lab=RANGE_N}
+N 1220 1700 1190 1700 {lab=RANGE}
+C {devices/lab_pin.sym} 1190 1700 0 1 {name=l196 sig_type=std_logic lab=RANGE}
+N 1260 1730 1260 1760 {lab=VSS}
+C {devices/lab_pin.sym} 1260 1760 1 0 {name=l197 sig_type=std_logic lab=VSS}
+N 1260 1700 1290 1700 {lab=VSS}
+C {devices/lab_pin.sym} 1290 1700 0 0 {name=l198 sig_type=std_logic lab=VSS}
+T {RANGE inverter} 1180 1775 0 0 0.2 0.2 {}

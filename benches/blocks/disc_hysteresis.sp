@@ -15,7 +15,7 @@ Discriminator core, latch kickback hysteresis in the slow range
 .include ../../spice/piaz_disc.spice
 .param vth=0.13
 *.include ../../build/extracted/piaz_disc.spice
-*.param vth=0.055
+*.param vth=0.105
 
 * The CSA output ramps slowly up through the threshold and back down, so every decision near the
 * threshold follows one of the same sign. The first pass finds the threshold with a 16 uV/ns
