@@ -315,14 +315,16 @@ waveforms.
    * - F18
      - The drawn core moved the threshold to 2531 e- at 0.13 V.
      - serious
-     - The pin is set to 0.055 V for 1500 e- at tt on the extracted core.
+     - The pin is set to 0.105 V for 1500 e- at tt on the extracted shielded core (0.055 V on the
+       first core, whose unequal latch input couplings lowered the threshold).
      - threshold rows at tt, ss and ff on the extracted core
    * - F19
      - No block had been run at the crossings of the ranges.
      - medium
      - make crossings runs the block benches at five crossings and writes doc/crossings.md.
-     - doc/crossings.md; the fast-range Krummenacher margin misses at two crossings and is listed
-       in signoff/pending
+     - doc/crossings.md; with the present CSA the Krummenacher margin is met at every crossing
+       (62.3 deg at worst), and the loop frequency misses at one (156 MHz, listed in
+       signoff/pending)
    * - F20
      - The xschem files were drawn by generators with a label on every pin, so no schematic could
        be followed, and sizes lived in four files.
@@ -373,10 +375,10 @@ waveforms.
        the strobe kick into CSA_OUT, and the Krummenacher loop then holds a baseline that the
        baseline phase did not store.
      - serious
-     - Not mended on the core in the tree. A shielded layout of the core (branch shielded-core)
-       takes these couplings to 0.47 fF and meets both rows, but misses tot_fast and power, so it
-       is not adopted.
-     - late_hit_shift and range_drift rows (unmet, pending)
+     - The core is drawn again with VSS lanes beside A, B, LATP and LATN, which takes these
+       couplings to 0.47 fF. Its balanced latch inputs need the pin at 0.105 V.
+     - late_hit_shift (27.7, 31.9, 21.6 e-) and range_drift (12.1, 20.4, 5.5 e-) rows at tt, ss
+       and ff
    * - D3
      - After a late hit the slow-range compensation node COMP had not recovered when AZ_IN opened.
      - serious
@@ -393,9 +395,10 @@ waveforms.
      - At ff the fast-range threshold was 3586 e-, because VCM follows the NMOS threshold down and
        the latch decided slower than the fixed start strobe, so a 3 ke- hit was missed.
      - serious
-     - Not mended. A denser VCM diode lowers the fast-range threshold at ff to 2777 e-, not enough
-       for the deck, and a longer one makes the deck pass but puts tot_fast over 90 ns at tt.
-     - benches/blocks/fast_threshold.sp by hand; function_fast_edge row (unmet at ff, pending)
+     - Denser VCM diodes were tried and not adopted. The shielded core with the faster fast-range
+       preamplifier (D11) gives 2332 e- at ff (trial bias with the extra units always on), and
+       the deck passes.
+     - benches/blocks/fast_threshold.sp by hand; function_fast_edge row at tt, ss and ff
    * - D6
      - The fast-range decks sent the charge 45 ns before the clock edge, but since the CSA rework
        the latch input peaks 28 to 29 ns after the charge.
@@ -413,7 +416,7 @@ waveforms.
      - The idle power missed with the drawn core (38.5 uW).
      - serious
      - Not mended. A second layout with the strobe path in the latch rows gave 31.71 uW but moved
-       the threshold, and its shielded version drew 33.18 uW.
+       the threshold. Its shielded version, now the core in the tree, draws 32.77 uW.
      - power row (unmet, pending); benches/blocks/power_breakdown.sp on the extracted core by hand
    * - D9
      - The threshold searches ran at a 0.1 ns step, which made them the largest share of CI after
@@ -426,3 +429,23 @@ waveforms.
      - minor
      - A test compares every copy with SETTLE_CYCLES.
      - tests/settle.test
+   * - D11
+     - The fast-range ToT was set by the preamplifier, not by the CSA. A 10 ke- hit swings its
+       output by about 0.6 V, which comes back 38.6 ns after the CSA has fallen below the threshold.
+     - serious
+     - piaz_bias triples IPRE in the fast range (six more units switched by RANGE through a PMOS
+       switch), so the tail carries 9 uA there.
+     - tot_fast and osc_frequency rows (fast bench) at tt, ss and ff
+   * - D12
+     - At ss the first 10 ke- hit of the channel deck gives 12 decisions on the shielded core, and
+       its count is lost, because the deck starts the next baseline phase on the edge that would
+       load it.
+     - serious
+     - Not mended. The deck is kept.
+     - function row (unmet at ss, pending)
+   * - D13
+     - At ff one loop strobe near the end of a fast burst stayed high for 12.7 ns, because the latch
+       input was near zero and the latch regenerates slowly at the low common mode of ff.
+     - medium
+     - Not mended. It puts tot_fast at ff 0.38 ns over its limit.
+     - tot_fast row (unmet at ff, pending)

@@ -20,42 +20,40 @@ trim DAC.
 Every figure below comes from transistors: the drawn piaz_disc extracted from its layout
 (capacitance only), piaz_csa, piaz_bias and piaz_inj as xschem schematics with junction areas and
 estimated internal wire loads, and the logic as the kit's transistor netlists in the channel and
-power benches. The figures are from the whole `signoff run` of `signoff/piaz.toml` and
-`signoff/piaz_disc.toml` that `.ci/run` made in a clean clone of commit 58a9d24 on an 8-core machine.
-That run ended SIGNOFF FAIL for `signoff/piaz.toml`, because tot_fast at ss was not yet on the pending
-list. The two commits after it add that row to `signoff/pending` (which changes the verdict to
-SIGNOFF OPEN only if nothing else moved), a block bench and documents, and `.ci/run` was not rerun
-after them. Each row names its bench in
+power benches. The figures are from `signoff sim` of every bench of `signoff/piaz.toml` at tt,
+ss and ff on commit 2d629ea, the tree whose design `.ci/run` signs off (see Commands for its last
+run). Rows that the configuration judges at tt alone (power, dispersion, the typical rows) give
+their tt figure. Each row names its bench in
 `benches/`. Rows marked as the project's are not in the specification's locked limits.
 
 | row (bench) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | detect_2000e_typical, detect_2000e (threshold) | at least 1 hit | 1 | 1 | 1 | met |
 | reject_1000e_typical, reject_1000e (threshold) | at most 0 hits | 0 | 0 | 0 | met |
-| function_typical, function (channel, slow range) | pass | pass | pass | pass | met |
+| function_typical, function (channel, slow range) | pass | pass | fail | pass | unmet at ss, pending |
 | function_fast_typical, function_fast (channel_fast, 10 ke-), project's | pass | pass | pass | pass | met |
 | function_fast_short (channel_fast_short, 4 ke-), project's | pass | pass | pass | pass | met |
-| function_fast_edge (channel_fast_edge, 3 and 20 ke-), project's | pass | pass | pass | fail | unmet at ff, pending |
-| enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 135.4 | 112.9 | 143.6 | met |
-| dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 91.9 | | | met |
-| tot_fast (fast), charge in time | at most 90 ns | 89.0 | 92.2 | 73.4 | unmet at ss, pending |
-| osc_frequency (fast) | 160 to 320 MHz | 252.1 | 176.5 | 272.9 | met |
-| power (power) | at most 32 uW | 38.49 | | | unmet, pending |
-| csa_stability (stability) | at least 60 deg | 81.2 | 82.0 | 83.2 | met |
-| krummenacher_stability (stability) | at least 60 deg | 67.0 | 71.8 | 64.4 | met |
+| function_fast_edge (channel_fast_edge, 3 and 20 ke-), project's | pass | pass | pass | pass | met |
+| enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 142.8 | 130.6 | 161.1 | met |
+| dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 90.0 | | | met |
+| tot_fast (fast), charge in time | at most 90 ns | 85.6 | 73.15 | 90.38 | unmet at ff, pending |
+| osc_frequency (fast) | 160 to 320 MHz | 281.7 | 164.2 | 305.0 | met |
+| power (power) | at most 32 uW | 32.77 | | | unmet, pending |
+| csa_stability (stability) | at least 60 deg | 80.1 | 81.1 | 82.0 | met |
+| krummenacher_stability (stability) | at least 60 deg | 67.9 | 71.9 | 64.1 | met |
 | startup (startup) | at most 80 us | 56.7 | 65.6 | 50.0 | met |
-| leakage_shift (leakage), stretch | at most 100 e- | 31.3 | 31.2 | 31.3 | met, bisection step 31 e- |
-| hold (hold), over one orbit, project's | at most 50 e- | | | 14.7 | met |
-| late_hit_shift (late_hit), project's | at most 50 e- | 77.4 | 81.8 | 61.6 | unmet, pending |
+| leakage_shift (leakage), stretch | at most 100 e- | 93.7 | 31.2 | 31.2 | met, bisection step 31 e- |
+| hold (hold), over one orbit, project's | at most 50 e- | 2.9 | 6.1 | 1.4 | met |
+| late_hit_shift (late_hit), project's | at most 50 e- | 27.7 | 31.9 | 21.6 | met |
 | late_hit_false_hits (late_hit), project's | 0 | 0 | 0 | 0 | met |
-| range_drift (range), project's | at most 40 e- | 53.2 | 71.7 | 40.8 | unmet, pending |
+| range_drift (range), project's | at most 40 e- | 12.1 | 20.4 | 5.5 | met |
 | range_false_hits (range), project's | 0 runs | 0 | 0 | 0 | met |
 | model_agreement, inl_slow, inl_fast (model) | | | | | not built |
 | logic_bench, logic_reset, flow rows (logic, flow) | | | | | not built as sign-off benches |
 
 The drawn core alone (`signoff/piaz_disc.toml`) is DRC-clean in the kit's KLayout deck and in
-Magic's full rules, matches its schematic in netgen (166 devices, 17 ports), holds 426 fF of
-extracted wiring and measures 37.9 x 103.0 um (3939 um2). Its planted layout fault is caught by
+Magic's full rules, matches its schematic in netgen (163 devices, 17 ports), holds 475 fF of
+extracted wiring and measures 39.8 x 117.3 um (4707 um2 by signoff's area figure). Its planted layout fault is caught by
 LVS, and the planted circuit fault of `signoff/piaz.toml` by the detect_2000e row. The picture
 below is written by scripts/layout_png.py (`make layout-png`) from the GDS that `make layout` builds.
 
@@ -65,20 +63,21 @@ Figures printed beside the rows by the same run:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| threshold with VTH at 0.055 V (threshold bench) | 1484 e- | 1453 e- | 1578 e- |
-| threshold before compensation, mean and sigma of 30 samples (dispersion bench, stored offset added back) | 1668 e-, 743 e- | | |
-| ENC from .noise alone, slow range (noise bench) | 92 e- | 75 e- | 91 e- |
-| ENC estimate in the fast range (noise bench) | 158 e- | 146 e- | 166 e- |
-| CSA_OUT undershoot after 10 ke-, slow and fast range (stability bench) | 4.7, 10.7 mV | 3.5, 9.3 mV | 6.1, 12.1 mV |
-| fast-range count for 10 ke-, lowest and highest over the arrival sweep (fast bench) | 15 to 21 | 15 to 16 | 15 to 16 |
-| count for 10 ke-, slow and fast range (channel, channel_fast) | 11, 21 | 11, 14 | 10, 15 |
-| idle power in the fast range (power bench) | 130.0 uW | | |
+| threshold with VTH at 0.105 V (threshold bench) | 1516 e- | 1641 e- | 1297 e- |
+| threshold before compensation, mean and sigma of 30 samples (dispersion bench, stored offset added back) | 1538 e-, 609 e- | | |
+| ENC from .noise alone, slow range (noise bench) | 78 e- | 74 e- | 98 e- |
+| ENC estimate in the fast range (noise bench) | 175 e- | 158 e- | 193 e- |
+| CSA_OUT undershoot after 10 ke-, slow and fast range (stability bench) | 4.3, 10.7 mV | 3.4, 9.3 mV | 5.6, 12.1 mV |
+| fast-range count for 10 ke-, lowest and highest over the arrival sweep (fast bench) | 14 to 22 | 7 to 11 | 16 to 23 |
+| count for 10 ke-, slow and fast range (channel, channel_fast) | 11, 21 | 0 (hit lost, 12 for the second hit), 11 | 11, 23 |
+| idle power in the fast range (power bench) | 142.0 uW | | |
 
 The ENC estimate adds, in quadrature, the CSA output noise that CAC stores when the input switches
 open and the kT/C of the input nodes and of Caz (with the corner's capacitances) to the .noise
 figure at the latch input. ngspice has no periodic noise analysis, so this is an estimate and is
-labelled as one. The latch hysteresis, -2.4 e- at tt and +1.2 e- at ss, comes from
-benches/blocks/disc_hysteresis.sp on the extracted core, run by hand and not in CI. The block
+labelled as one. The latch hysteresis, 0.8 e- at tt and 5.8 e- at ss, comes from
+benches/blocks/disc_hysteresis.sp on the extracted core of commit 2d629ea with the pin at 0.105 V,
+run by hand and not in CI. The block
 benches at the crossings of the ranges are in doc/crossings.md.
 
 ## Commands
@@ -133,7 +132,9 @@ compensation node is switched in, so that a large hit moves the compensated base
 The preamplifier couples CSA_OUT through CAC (four unit cells) into a differential pair loaded by
 identical long-channel PMOS units, two diode-connected and one cross-coupled a side, so that the
 cross-coupled share is exactly half and the gain is about 10. RANGE adds a second tail unit in the
-fast range. Its reference input carries a matching dummy CAC, and the threshold capacitor Cth (one
+fast range, and piaz_bias triples IPRE there, so the tail carries six times its slow-range 1.5 uA.
+A 10 ke- hit swings the preamplifier output by about 0.6 V, and the tail current sets how fast it
+comes back, which is most of the fast-range ToT after the CSA has returned. Its reference input carries a matching dummy CAC, and the threshold capacitor Cth (one
 unit cell) steps its bottom plate from VSS to VTH after auto-zero. The output offset is stored on
 Caz (five unit cells a side). Cf, Cth, CAC and Cinj are built from one 2 x 2 um cap_mim_m3_1 cell,
 so their ratios hold over the capacitor corners.
@@ -158,12 +159,12 @@ watchdog pulses BUSY_CLR when busy stays set with no strobe.
 ### Threshold setting
 
 The threshold is VTH times the Cth to CAC ratio at the preamplifier input, referred to the input
-through the CSA gain and the shaping at the strobe. On the extracted core the pin is set to 0.055 V
+through the CSA gain and the shaping at the strobe. On the extracted core the pin is set to 0.105 V
 for 1500 e- at typical, and held at that voltage at every corner. The wiring of the drawn core
-loads the preamplifier, so the threshold is not proportional to VTH: 0.13 V gives about 2530 e-.
-Part of the offset comes from the unequal coupling of switching latch nets onto the two latch
-inputs of this layout, so the pin must be set again whenever the latch rows are redrawn (a shielded
-layout needed 0.105 V for 1516 e-).
+loads the preamplifier, so the threshold is not proportional to VTH. The latch inputs are shielded
+so that every net that switches during a decision couples to LATP and LATN within 0.03 fF of each
+other. An earlier core without the shields needed only 0.055 V, because its unequal couplings
+lowered the threshold, so the pin must be set again whenever the latch rows are redrawn.
 
 ### Ports
 
@@ -172,7 +173,7 @@ layout needed 0.105 V for 1516 e-).
 | IN | analog in | sensor bump, 100 fF, up to 5 nA of leakage drawn from the node |
 | VDD, VSS | supply | 1.62 to 1.98 V, -30 to 60 C |
 | IREF | analog in | 1 uA into the pin from a source at VDD |
-| VTH | analog in | threshold voltage, 0.055 V for 1500 e- at typical on the extracted core |
+| VTH | analog in | threshold voltage, 0.105 V for 1500 e- at typical on the extracted core |
 | VCAL_HI, VCAL_LO | analog in | calibration levels of the injection step |
 | INJ | digital in | injection strobe; high steps Cinj down and injects electrons |
 | CLK40 | digital in | 40 MHz clock |
@@ -185,10 +186,9 @@ layout needed 0.105 V for 1516 e-).
 ### What is not built yet
 
 The real-number model, the logic's sign-off benches and its OpenROAD flow, the S-curve fit and the
-model and logic faults are not built yet. Power, the fast-range Krummenacher margin at ff, the small
-fast-range hit at ff after a near-edge baseline phase and the baseline drift after a baseline
-phase miss with the drawn core. Each stands in `signoff/pending` with its figure and reason, and
-each failure has a note in `doc/failures/`.
+model and logic faults are not built yet. Power, tot_fast at ff and the slow-range function at ss
+miss with the drawn core, and the loop frequency misses at one crossing. Each stands in
+`signoff/pending` with its figure and reason, and each failure has a note in `doc/failures/`.
 
 ## Layout of the repository
 

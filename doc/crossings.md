@@ -3,8 +3,8 @@
 The block benches ran once at the crossings of the specification's supply, temperature and
 process ranges, outside CI, with `make crossings` (scripts/crossings.tcl), with piaz_disc extracted
 from its layout and the other blocks as schematic netlists, on
-2026-12-23 from commit 689861c
-(with uncommitted changes). The run took 433 s.
+2026-12-23 from commit 2d629ea
+(with uncommitted changes). The run took 333 s.
 Every figure that a bench printed is listed, failures too. An empty cell means that the run gave
 no figure, which is a failure of that run. This file is written by scripts/crossings.tcl;
 the status column is signoff's own wording for a design run.
@@ -25,29 +25,29 @@ the status column is signoff's own wording for a design run.
 | 1000 e- gives no hit, threshold pin set for 1500 e- at typical, slow range | at most 0 | hit | 0 | ss_hot | met on the schematic |
 | 2000 e- gives a hit with the threshold pin held at its typical setting | at least 1 | hit | 1 | ss_hot | met on the schematic |
 | 1000 e- gives no hit with the threshold pin held at its typical setting | at most 0 | hit | 0 | ss_hot | met on the schematic |
-| ENC with 100 fF, slow range, estimate from .noise plus the auto-zero kT/C term | at most 220 | e- rms | 148.5 | ff_passives_high | met on the schematic |
-| time over threshold, fast range, 10 ke- | at most 90 | ns | 89.24 | ff_passives_high | met on the schematic |
-| latch oscillator frequency, fast range, 10 ke-, extracted layout | at least 160, at most 320 | MHz | 170.9 | ss_passives_low | met on the schematic |
-| phase margin of the charge-sensitive amplifier's loop through its feedback capacitor, worse of the two ranges | at least 60 | deg | 87.167 | ss_cold_high | met on the schematic |
-| phase margin of the Krummenacher baseline loop with its leakage compensation, worse of the two ranges | at least 60 | deg | 56.002 | ss_passives_low | missed on the schematic |
-| from a supply ramp of 10 us to the amplifier baseline within 1 mV (about 40 e-) of its final value, within one orbit so the first abort gap gives a valid baseline | at most 80 | us | 58.75 | ss_passives_low | met on the schematic |
-| drift of the stored threshold over one orbit of 89.1 us with the clock stopped, referred to the input | at most 50 | e- | 14.373 | ff_hot_low | met on the schematic |
+| ENC with 100 fF, slow range, estimate from .noise plus the auto-zero kT/C term | at most 220 | e- rms | 170.7 | ff_passives_high | met on the schematic |
+| time over threshold, fast range, 10 ke- | at most 90 | ns | 87.96 | ff_passives_high | met on the schematic |
+| latch oscillator frequency, fast range, 10 ke-, extracted layout | at least 160, at most 320 | MHz | 156 | ss_passives_low | missed on the schematic |
+| phase margin of the charge-sensitive amplifier's loop through its feedback capacitor, worse of the two ranges | at least 60 | deg | 77.074 | ss_cold_high | met on the schematic |
+| phase margin of the Krummenacher baseline loop with its leakage compensation, worse of the two ranges | at least 60 | deg | 62.304 | ss_passives_low | met on the schematic |
+| from a supply ramp of 10 us to the amplifier baseline within 1 mV (about 40 e-) of its final value, within one orbit so the first abort gap gives a valid baseline | at most 80 | us | 65.65 | ss_passives_low | met on the schematic |
+| drift of the stored threshold over one orbit of 89.1 us with the clock stopped, referred to the input | at most 50 | e- | 8.7512 | ff_hot_low | met on the schematic |
 
 ## stability
 
 | figure | ss_hot | ss_cold_high | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
-| undershoot_slow_mv | 7.145 | 7.104 | 9.904 | 6.038 | 10.95 |
-| undershoot_fast_mv | 11.22 | 10.9 | 19.53 | 10.92 | 21.69 |
-| csa_pm_deg | 87.6 | 87.17 | 92.34 | 90.26 | 87.31 |
-| krum_pm_deg | 66.26 | 66.47 | 58.75 | 67.84 | 56 |
+| undershoot_slow_mv | 3.3 | 3.374 | 5.579 | 2.927 | 7.164 |
+| undershoot_fast_mv | 9.218 | 9.131 | 11.98 | 8.319 | 14.49 |
+| csa_pm_deg | 80.23 | 77.07 | 85.87 | 79.16 | 82.92 |
+| krum_pm_deg | 71.82 | 72.31 | 64.4 | 73.13 | 62.3 |
 
 ## startup
 
 | figure | ss_hot | ss_cold_high | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
-| final_baseline_v | 0.3975 | 0.4856 | 0.348 | 0.347 | 0.4832 |
-| settle_us | 35.15 | 37.95 | 31.55 | 30.75 | 58.75 |
+| final_baseline_v | 0.3975 | 0.4856 | 0.348 | 0.347 | 0.4833 |
+| settle_us | 57.85 | 64.15 | 50.85 | 49.95 | 65.65 |
 
 ## threshold
 
@@ -55,30 +55,30 @@ the status column is signoff's own wording for a design run.
 |---|---|---|---|---|---|
 | hit_2000e | 1 | 1 | 1 | 1 | 1 |
 | hit_1000e | 0 | 0 | 0 | 0 | 0 |
-| threshold_e | 1453 | 1578 | 1359 | 1609 | 1234 |
+| threshold_e | 1641 | 1672 | 1266 | 1578 | 1234 |
 
 ## fast
 
 | figure | ss_hot | ss_cold_high | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
-| tot_ns | 86.25 | 80.6 | 82.25 | 89.24 | 74.45 |
-| osc_mhz | 179.8 | 250.5 | 258.6 | 297.8 | 170.9 |
-| count | 15 | 18 | 18 | 23 | 12 |
-| count_min | 14 | 17 | 17 | 22 | 11 |
+| tot_ns | 81.99 | 82.41 | 83.23 | 87.96 | 74.35 |
+| osc_mhz | 166.8 | 272 | 282.4 | 307.1 | 156 |
+| count | 13 | 21 | 21 | 25 | 11 |
+| count_min | 9 | 14 | 20 | 17 | 7 |
 
 ## noise
 
 | figure | ss_hot | ss_cold_high | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
-| enc_e | 147.3 | 118.4 | 144.4 | 148.5 | 125.1 |
-| enc_raw_e | 105.1 | 83.76 | 93.58 | 102.2 | 90.03 |
-| enc_fast_e | 215.3 | 174.8 | 200.3 | 215.7 | 175.8 |
+| enc_e | 154.8 | 127.5 | 156.1 | 170.7 | 122.8 |
+| enc_raw_e | 82.06 | 68.7 | 89.11 | 104.8 | 66.95 |
+| enc_fast_e | 188.5 | 155.9 | 179 | 195.8 | 151.7 |
 
 ## hold
 
 | figure | ss_hot | ss_cold_high | ff_hot_low | ff_passives_high | ss_passives_low |
 |---|---|---|---|---|---|
-| input_drift_mv | 0.02644 | 0.02615 | 0.03575 | 0.02464 | 0.03879 |
-| cf_mid_drift_mv | 0.0001037 | 8.514e-5 | 9.405e-5 | 0.0001841 | 3.08e-5 |
-| latch_drift_mv | 0.5695 | 0.5322 | 0.8473 | 0.6656 | 0.6799 |
-| droop_e | 9.904 | 8.926 | 14.37 | 11.18 | 11.31 |
+| input_drift_mv | 0.00871 | 0.0085 | 0.00716 | 0.00895 | 0.00629 |
+| cf_mid_drift_mv | 0.000136 | 0.0001786 | -8.048e-5 | 0.0002772 | 6.53e-5 |
+| latch_drift_mv | 0.4366 | -0.4847 | 0.6116 | -0.2142 | 0.3691 |
+| droop_e | 6.586 | 7.044 | 8.751 | 3.144 | 5.218 |

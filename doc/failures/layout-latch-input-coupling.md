@@ -26,13 +26,13 @@ couplings (XN 1.05 fF and XP 0.69 fF on LATN), which happen to lower its thresho
 
 ## Status
 The second layout was withdrawn and the first core restored, because detect_2000e missed at ff.
-A next layout must give LATP and LATN equal couplings to every net that moves during a decision,
+A next layout had to give LATP and LATN equal couplings to every net that moves during a decision,
 or shield them (a VSS lane on each side in the channel above the latch pair and no switching
-terminal under their trunks).
+terminal under their trunks). The shielded version below does both and is now the core in the tree.
 
 ## Shielded version of the second layout
-The second layout was redrawn with VSS shields around the floating inputs. It is kept out of the
-tree for now, for the reason given at the end of this section.
+The second layout was redrawn with VSS shields around the floating inputs. It was first kept out of the
+tree, for the reason given at the end of this section, and is now the core in the tree.
 
 - LATN leaves its trunk on the lowest lane of the channel under the latch, between the VSS lane
   and a VSS shield lane, and rises over MDUML0 between two VSS risers. LATP rises from the array
@@ -73,5 +73,8 @@ about 0.2 uW of the difference, and the rest was not traced. Before the shielded
 the first one, the pin setting and the fast-range threshold must be set again, and the idle power
 must come down.
 
-The layout script and the two leaf schematics (piaz_latch, piaz_osc) of the shielded core are kept
-on the branch shielded-core of the repository.
+The shielded core replaced the first one, with the pin at 0.105 V and the fast-range
+preamplifier current tripled in piaz_bias, which brings the fast range back (note "Fast-range ToT
+over the limit at ss"). With both changes the threshold bench gives 1515.6, 1640.6 and 1296.9 e-
+at tt, ss and ff (`signoff sim signoff/piaz.toml threshold`, extracted shielded core, the other
+blocks as schematics).

@@ -61,3 +61,8 @@ The following changes were made:
 What is left of A to ON and B to OP is mostly each input device's own gate-to-drain wiring.
 On that core at tt, late_hit gives 29.3 e- in the slow range (limit 50 e-) and range gives a
 drift of 13.7 e- (limit 40 e-). The threshold pin had to be set again for this core (see that note).
+
+## Status
+The shielded core is now the core in the tree, with the pin at 0.105 V. On it the late_hit bench
+gives 27.7, 31.9 and 21.6 e- and the range bench 12.1, 20.4 and 5.5 e- at tt, ss and ff (`signoff
+sim signoff/piaz.toml late_hit range`, commit 2d629ea), so both rows are met.
