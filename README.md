@@ -108,12 +108,14 @@ in a note beside it. `signoff/piaz_disc.toml` signs off the drawn core alone, ex
 `signoff/demo/` and `signoff/crossings/` hold the configurations behind `make` and `make crossings`,
 which CI does not run.
 
-`.ci/run` took 1654 s (27.6 minutes) of wall time and 161 CPU minutes (user time of `make test`)
-on a clean clone of commit 58a9d24 on an 8-core machine, inside the aim of 30 minutes but over the
-budget of 150 CPU minutes. The two sign-off configurations run at once. Most of the time is the
-three fast-range channel decks, which simulate the logic at transistor level with a 0.1 ns step at
-three corners (about 90 CPU minutes), then the slow-range channel deck and the 30 dispersion
-samples. It was not timed on a 2-core machine; from the CPU time it would take about 80 minutes there.
+`.ci/run` took 2171 s (36.2 minutes) of wall time and 233 CPU minutes (user time of `.ci/run`)
+on a clean clone of commit 0d90676 on an 8-core machine, over both the aim of 30 minutes and the
+budget of 150 CPU minutes. The run before the shielded core (commit d705481) took 1412 s and
+145 CPU minutes, so the shielded core's larger extracted netlist costs about 60% more. The two
+sign-off configurations run at once. Most of the time is the three fast-range channel decks, which
+simulate the logic at transistor level with a 0.1 ns step at three corners (about 103 CPU minutes,
+584 to 828 s a run), then the slow-range channel deck (974 to 1052 s a run) and the 30 dispersion
+samples. It was not timed on a 2-core machine; from the CPU time it would take about two hours there.
 
 ## Design
 
