@@ -1080,7 +1080,7 @@ N 1000 1730 1000 1760 {lab=RANGE_N}
 C {devices/lab_pin.sym} 1000 1760 1 0 {name=l193 sig_type=std_logic lab=RANGE_N}
 N 1000 1700 1030 1700 {lab=VDD}
 C {devices/lab_pin.sym} 1030 1700 0 0 {name=l194 sig_type=std_logic lab=VDD}
-T {RANGE inverter} 920 1775 0 0 0.2 0.2 {}
+T {RANGE inverter, minimum size: it drives one switch gate} 920 1775 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 1700 0 0 {name=M41
 L=0.15
 W=0.42
@@ -1103,4 +1103,4 @@ N 1260 1730 1260 1760 {lab=VSS}
 C {devices/lab_pin.sym} 1260 1760 1 0 {name=l197 sig_type=std_logic lab=VSS}
 N 1260 1700 1290 1700 {lab=VSS}
 C {devices/lab_pin.sym} 1290 1700 0 0 {name=l198 sig_type=std_logic lab=VSS}
-T {RANGE inverter} 1180 1775 0 0 0.2 0.2 {}
+T {RANGE inverter, minimum size: it drives one switch gate} 1180 1775 0 0 0.2 0.2 {}
