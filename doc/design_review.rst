@@ -189,8 +189,8 @@ logs, again by hand, found the cases below.
      - Block benches start with a 100 ns baseline phase and bracket their searches; the channel
        bench is split by range and the fast range again in two decks that run side by side; the
        hold bench runs a whole orbit at a 20 ns step in seconds.
-     - CI wall time and CPU minutes in the README. The last run (commit 0d90676, shielded core)
-       took 36.2 minutes and 233 CPU minutes, over both aims, and stands in signoff/pending
+     - CI wall time and CPU minutes in the README. The last run (commit 83670a7, shielded core)
+       took 31.6 minutes and 200 CPU minutes, over both aims, and stands in signoff/pending
        (ci_time)
    * - S4
      - The idle power had 0.3 uW of margin and no plan to win 2 uW.

@@ -21,9 +21,8 @@ Every figure below comes from transistors: the drawn piaz_disc extracted from it
 (capacitance only), piaz_csa, piaz_bias and piaz_inj as xschem schematics with junction areas and
 estimated internal wire loads, and the logic as the kit's transistor netlists in the channel and
 power benches. The figures are from `signoff sim` of every bench of `signoff/piaz.toml` at tt,
-ss and ff on commit 2d629ea, the tree whose design `.ci/run` signs off (see Commands for its last
-run). Rows that the configuration judges at tt alone (power, dispersion, the typical rows) give
-their tt figure. Each row names its bench in
+ss and ff on commit 2d629ea, which holds the design of the last `.ci/run` (see Commands). Rows that
+the configuration judges at tt alone (power, dispersion, the typical rows) give their tt figure. Each row names its bench in
 `benches/`. Rows marked as the project's are not in the specification's locked limits.
 
 | row (bench) | limit | tt | ss | ff | status |
@@ -43,7 +42,7 @@ their tt figure. Each row names its bench in
 | krummenacher_stability (stability) | at least 60 deg | 67.9 | 71.9 | 64.1 | met |
 | startup (startup) | at most 80 us | 56.7 | 65.6 | 50.0 | met |
 | leakage_shift (leakage), stretch | at most 100 e- | 93.7 | 31.2 | 31.2 | met, bisection step 31 e- |
-| hold (hold), over one orbit, project's | at most 50 e- | 2.9 | 6.1 | 1.4 | met |
+| hold (hold), over one orbit, project's, judged at ff | at most 50 e- | 2.9 | 6.1 | 1.4 | met |
 | late_hit_shift (late_hit), project's | at most 50 e- | 27.7 | 31.9 | 21.6 | met |
 | late_hit_false_hits (late_hit), project's | 0 | 0 | 0 | 0 | met |
 | range_drift (range), project's | at most 40 e- | 12.1 | 20.4 | 5.5 | met |
@@ -108,14 +107,16 @@ in a note beside it. `signoff/piaz_disc.toml` signs off the drawn core alone, ex
 `signoff/demo/` and `signoff/crossings/` hold the configurations behind `make` and `make crossings`,
 which CI does not run.
 
-`.ci/run` took 2171 s (36.2 minutes) of wall time and 233 CPU minutes (user time of `.ci/run`)
-on a clean clone of commit 0d90676 on an 8-core machine, over both the aim of 30 minutes and the
-budget of 150 CPU minutes. The run before the shielded core (commit d705481) took 1412 s and
-145 CPU minutes, so the shielded core's larger extracted netlist costs about 60% more. The two
+`.ci/run` took 1895 s (31.6 minutes) of wall time and 200 CPU minutes (user time of `.ci/run`)
+on a clean clone of commit 83670a7 on an 8-core machine, over both the aim of 30 minutes and the
+budget of 150 CPU minutes (2171 s and 233 CPU minutes on commit 0d90676, the same design). The run
+before the shielded core (commit d705481) took 1412 s and 145 CPU minutes, so the shielded core's
+larger extracted netlist costs 40 to 60% more. The two
 sign-off configurations run at once. Most of the time is the three fast-range channel decks, which
 simulate the logic at transistor level with a 0.1 ns step at three corners (about 103 CPU minutes,
 584 to 828 s a run), then the slow-range channel deck (974 to 1052 s a run) and the 30 dispersion
-samples. It was not timed on a 2-core machine; from the CPU time it would take about two hours there.
+samples (per-run times from the run of 0d90676). It was not timed on a 2-core machine; from the
+CPU time it would take about 100 minutes there.
 
 ## Design
 
