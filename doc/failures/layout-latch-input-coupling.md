@@ -76,5 +76,5 @@ must come down.
 The shielded core replaced the first one, with the pin at 0.105 V and the fast-range
 preamplifier current tripled in piaz_bias, which brings the fast range back (note "Fast-range ToT
 over the limit at ss"). With both changes the threshold bench gives 1515.6, 1640.6 and 1296.9 e-
-at tt, ss and ff (`signoff sim signoff/piaz.toml threshold`, extracted shielded core, the other
+at tt, ss and ff (`signoff sim signoff/piaz.toml threshold` on commit 2d629ea, extracted shielded core, the other
 blocks as schematics).
