@@ -10,7 +10,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 .PHONY: all build netlists channel test tcltest signoff pending crossings orbit clean
 all: channel
 
-build: netlists logic layout
+build: netlists logic logic-icarus layout
 
 netlists: $(XSCHEM_NETLISTS)
 
@@ -23,6 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/icarus.mk
 
 # Run the whole channel at typical through one baseline phase and one 10 ke- hit, both ranges at once
 channel: build

@@ -3,6 +3,7 @@ PIAZ whole channel with its logic, slow range
 * after one and 0.6 ns before one. Each phase is followed by a quiet window with no charge and a
 * hit: 10 ke-, 10 ke- and 3 ke-. The latch input peaks about 60 ns after the charge, at the CLK40
 * edges at 750, 1800 and 2900 ns. The post script judges every window below from the written edges.
+* The logic runs in Icarus through d_cosim (spice/piaz_pixel_icarus.spice).
 * window quiet 0.32e-6 0.68e-6
 * window hit 0.68e-6 1.05e-6
 * window quiet 1.37e-6 1.73e-6
@@ -13,7 +14,7 @@ PIAZ whole channel with its logic, slow range
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
 .include benches/include/outputs.inc
-.include spice/piaz_pixel.spice
+.include spice/piaz_pixel_icarus.spice
 
 .param vth=0.105
 .param range=0

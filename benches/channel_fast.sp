@@ -4,13 +4,14 @@ PIAZ whole channel with its logic, fast range
 * charge, at the CLK40 edge at 750 ns. The post script judges every window below from the written
 * edges. The other baseline phases of the slow deck run in channel_fast_short.sp and
 * channel_fast_edge.sp.
+* The logic runs in Icarus through d_cosim (spice/piaz_pixel_icarus.spice).
 * window quiet 0.32e-6 0.68e-6
 * window hit 0.68e-6 1.05e-6
 .include benches/include/sensor.inc
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
 .include benches/include/outputs.inc
-.include spice/piaz_pixel.spice
+.include spice/piaz_pixel_icarus.spice
 
 .param vth=0.105
 .param range=1

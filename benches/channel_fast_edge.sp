@@ -3,6 +3,7 @@ PIAZ whole channel with its logic, fast range, AZ falling just before a clock ed
 * a quiet window with no charge, then a hit of 3 ke- and one of 20 ke-, whose latch input peaks
 * about 29 ns after the charge, at the CLK40 edges at 850 and 1050 ns. The post script judges
 * every window below from the written edges.
+* The logic runs in Icarus through d_cosim (spice/piaz_pixel_icarus.spice).
 * window quiet 0.42e-6 0.78e-6
 * window hit 0.78e-6 0.98e-6
 * window hit 0.98e-6 1.4e-6
@@ -10,7 +11,7 @@ PIAZ whole channel with its logic, fast range, AZ falling just before a clock ed
 .include benches/include/clock.inc
 .include benches/include/supplies.inc
 .include benches/include/outputs.inc
-.include spice/piaz_pixel.spice
+.include spice/piaz_pixel_icarus.spice
 
 .param vth=0.105
 .param range=1

@@ -3,6 +3,8 @@ PIAZ whole channel with its logic, fast range, a burst shorter than a clock peri
 * a quiet window with no charge and a 4 ke- hit, whose burst is shorter than one CLK40 period and
 * whose latch input peaks about 29 ns after the charge, at the CLK40 edge at 850 ns. The post
 * script judges every window below from the written edges.
+* The logic runs as the kit's transistor netlists (spice/piaz_pixel.spice), so that STROBE and DISC
+* reach the counter as they do on silicon.
 * window quiet 0.42e-6 0.78e-6
 * window hit 0.78e-6 1.15e-6
 .include benches/include/sensor.inc
