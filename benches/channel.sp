@@ -16,7 +16,7 @@ PIAZ whole channel with its logic, slow range
 .include benches/include/outputs.inc
 .include spice/piaz_pixel_icarus.spice
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=0
 .param tpk=60n
 

@@ -13,7 +13,7 @@ PIAZ whole channel with its logic, fast range, AZ falling just before a clock ed
 .include benches/include/outputs.inc
 .include spice/piaz_pixel_icarus.spice
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=1
 .param tpk=29n
 

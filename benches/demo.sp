@@ -10,7 +10,7 @@ PIAZ whole channel, one baseline phase and one 10 ke- hit
 .include benches/include/outputs.inc
 .include spice/piaz_pixel_icarus.spice
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=0
 .param tpk={60n-31n*range}
 

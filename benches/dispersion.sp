@@ -9,7 +9,7 @@ PIAZ threshold dispersion after auto-zero, one mismatch sample
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=0
 .param qe=2000
 .param tpk=60n

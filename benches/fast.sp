@@ -14,7 +14,7 @@ PIAZ fast range, 10 ke- with the charge arrival swept over one loop period
 .include build/xschem/piaz_inj.spice
 .include benches/include/logic_load.inc
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=1
 .param qe=10000
 .param tpk={60n-31n*range}

@@ -10,7 +10,7 @@ PIAZ hold of the stored baseline and threshold with the clock stopped
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=0
 .param qe=0
 .param th_on=1

@@ -13,7 +13,7 @@ PIAZ late hit just before a baseline phase
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=0
 .param nsettle=4
 

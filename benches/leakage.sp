@@ -8,7 +8,7 @@ PIAZ threshold shift with 5 nA of sensor leakage
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=0
 .param qe=2000
 .param tpk=60n
@@ -24,7 +24,7 @@ xdut IN IREF VTH VCAL_HI VCAL_LO INJ CLK40 RANGE AZ_IN AZ_LAT TH_EN STROBE_EN BU
 .control
 set num_threads=1
 
-* Step at most 0.25 ns, which gives the same thresholds as 0.1 ns within one bisection step
+* Step at most 0.25 ns
 set max_step = 0.25n
 save v(disc) v(vdd)
 
@@ -36,7 +36,7 @@ let until_time = tedge + 50n
 set until = "$&until_time"
 set index = 0
 
-* Bracket between 0 and 4000 e-, then bisect in 7 steps, without and with leakage
+* Bracket between 0 and 4000 e-, then bisect in 10 steps to 3.9 e-, without and with leakage
 foreach current 0 5n
   alterparam leak = $current
   alterparam qe = 0
@@ -58,7 +58,7 @@ foreach current 0 5n
       set low = 0
       set high = 4000
       set step = 0
-      while $step < 7
+      while $step < 10
         let middle = ($low + $high) / 2
         set middle = "$&middle"
         alterparam qe = $middle
@@ -93,6 +93,7 @@ if $found_0 ge 0
     echo "threshold_e = $&clean"
     echo "threshold_leak_e = $&leaky"
     echo "shift_e = $&shift"
+    echo "bisection_step_e = 3.90625"
   end
 end
 .endc

@@ -10,7 +10,7 @@ PIAZ noise estimate, 100 fF sensor
 .include spice/piaz_analog.spice
 
 * The supply comes from the corner; a .param vdd here can override it
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=0
 .param tpk=60n
 .param th_on=0

@@ -8,7 +8,7 @@ PIAZ supply power, 40 MHz strobe, no hits
 .include benches/include/outputs.inc
 .include spice/piaz_pixel.spice
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=0
 
 * Baseline phase, asynchronous to CLK40

@@ -11,7 +11,7 @@ PIAZ range change followed by a baseline phase one orbit later
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=0
 .param leak=0
 .param nsettle=4

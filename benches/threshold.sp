@@ -9,7 +9,7 @@ PIAZ threshold with the pin held at its typical setting
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=0
 .param qe=2000
 .param tpk=60n

@@ -15,7 +15,7 @@ PIAZ fast range, STROBE low phase through a 20 ke- hit
 .include build/xschem/piaz_inj.spice
 .include build/logic/piaz_tot.spice
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=1
 .param qe=20000
 .param tpk=45n

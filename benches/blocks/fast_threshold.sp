@@ -11,7 +11,7 @@ PIAZ fast-range threshold with the pin held at its typical setting
 .include spice/piaz_analog.spice
 .include benches/include/logic_load.inc
 
-.param vth=0.105
+.include benches/include/pin.inc
 .param range=1
 .param qe=3000
 .param tpk=45n

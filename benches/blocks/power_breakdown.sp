@@ -1,26 +1,16 @@
 PIAZ idle supply power by block, slow range, 40 MHz strobe, no hits
-* Run from benches/blocks: ngspice -b power_breakdown.sp
+* Run through signoff so that the kit, the corner and the drawn core come from the configuration:
+* signoff sim CONFIG power_breakdown --corner tt, with the bench listed in CONFIG.
 * The channel is wired as in piaz_pixel and piaz_analog, with their wire loads, but every block
 * has its own supply source so that its share of the power row can be read. The baseline phase
 * runs through the sequencer and the average is taken over the same 20 cycles as the power bench.
-* piaz_disc is the extracted core, as in the power bench: write it first with
-* signoff extract signoff/piaz.toml piaz_disc (into build/extracted).
+.include build/logic/piaz_seq.spice
+.include build/logic/piaz_tot.spice
+.include benches/include/sensor.inc
+.include benches/include/clock.inc
+.include benches/include/outputs.inc
+.include benches/include/pin.inc
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include ../../build/xschem/piaz_bias.spice
-.include ../../build/xschem/piaz_csa.spice
-.include ../../build/xschem/piaz_inj.spice
-.include ../../build/extracted/piaz_disc.spice
-.include ../../build/logic/piaz_seq.spice
-.include ../../build/logic/piaz_tot.spice
-.include ../include/sensor.inc
-.include ../include/clock.inc
-.include ../include/outputs.inc
-.temp 27
-
-.param vdd=1.8
-.param vth=0.13
 .param range=0
 
 * One supply a block, all at VDD
