@@ -24,6 +24,7 @@ build/xschem/%.spice: xschem/%.sch
 include mk/logic.mk
 include mk/layout.mk
 include mk/icarus.mk
+include mk/flow.mk
 
 # Run the whole channel at typical through one baseline phase and one 10 ke- hit, both ranges at once
 channel: build
