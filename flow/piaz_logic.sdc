@@ -27,12 +27,14 @@ set_load 0.005 [all_outputs]
 #   STROBE rise to BUSY, longest            12.452 (fast_run_0)  7.076 (fast_run_2)
 #   STROBE rise to BUSY, shortest           0.606 (fast_run_5)   0.235 (fast_run_5)
 #
-# The latch holds each strobe high until it has decided, so a slow decision
-# stretches its strobe, and the counter samples DISC after the fall. DISC is
-# therefore given as its latest change after the fall, counted from the rise
-# of the 320 MHz strobe. The longest change after the rise would be met by
-# no strobe of that period. A start strobe has a fixed width, so its late
-# decision at ff really ends after the fall.
+# The latch holds each strobe high until it has decided, and the counter
+# takes DISC on the next rise of STROBE. A loop strobe falls only after its
+# decision, so DISC is then steady for at least the shortest low phase of
+# the loop (about 1.0 ns at ff). A fixed-width start strobe can decide after
+# its fall (0.839 ns at ff), but at least 12 ns pass before the next strobe.
+# DISC is given as its latest change after a strobe's fall, counted from the
+# rise of a 320 MHz strobe, which leaves it only 0.72 ns before the next
+# rise and so bounds both cases from the safe side.
 # The flow repairs against the worse of both corners. The timing report
 # sets PIAZ_LATCH_CORNER to ss or ff, so that each kit corner is timed with
 # the latch at the same corner.

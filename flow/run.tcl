@@ -64,12 +64,18 @@ proc kept_cells {netlist} {
     close $handle
     return [lsort [regexp -all -inline {sky130_fd_sc_hd__(?:dlclkp|dlygate)\S*\s+\S+} $text]]
 }
+# The repair may add delay cells of its own for hold, so only the synthesised instances are compared
 set synthesised [kept_cells [file join $results 1_2_yosys.v]]
 set routed [kept_cells [file join $results 6_final.v]]
-if {[llength $synthesised] == 0 || $synthesised ne $routed} {
-    fail "the hand-instantiated cells changed: [join $synthesised {, }] against [join $routed {, }]"
+if {[llength $synthesised] == 0} {
+    fail "no hand-instantiated cell in the synthesised netlist"
 }
-puts "flow: [llength $routed] hand-instantiated cells kept"
+foreach cell $synthesised {
+    if {$cell ni $routed} {
+        fail "the hand-instantiated cell $cell is not in the routed netlist"
+    }
+}
+puts "flow: [llength $synthesised] hand-instantiated cells kept"
 
 # Time the routed block one corner at a time, the latch at the same corner
 set env(PIAZ_RESULTS) $results

@@ -11,7 +11,7 @@ LOGIC_SETTLE := $(shell sed -n 's/^ *localparam int SETTLE_CYCLES = \([0-9][0-9]
 LOGIC_WATCH := $(shell sed -n 's/^ *localparam int WATCH_CYCLES = \([0-9][0-9]*\);.*/\1/p' rtl/piaz_tot.sv)
 LOGIC_TB_PARAMS = -Ptb_piaz_logic.SETTLE_CYCLES=$(LOGIC_SETTLE) -Ptb_piaz_logic.WATCH_CYCLES=$(LOGIC_WATCH)
 
-.PHONY: logic logic-sim test tcltest
+.PHONY: logic logic-sim logic-bench test tcltest
 .SECONDARY: $(patsubst %,build/logic/%.json,$(LOGIC_CELLS))
 logic: $(patsubst %,build/logic/%.spice,$(LOGIC_CELLS))
 
@@ -48,6 +48,10 @@ logic-sim: build/logic/piaz_seq.v build/logic/piaz_tot.v
 	  grep -v "^ok" build/logic/settle_$$settle/tb.log; \
 	  [ $$status = 0 ] || exit 1; \
 	done
+
+# Sign-off logic bench around the channel model, on the RTL and on the gate netlists
+logic-bench: build/logic/piaz_seq.v build/logic/piaz_tot.v
+	tclsh tests/logic/logic_bench.tcl
 
 # Tcl measurement tests
 tcltest:

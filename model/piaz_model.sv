@@ -161,18 +161,22 @@ module piaz_model_front #(
       run_burst();
 
   task automatic run_burst();
-    logic    above;
-    realtime rise;
+    logic above;
+    real  v, t;
     #(STROBE_DELAY_NS);
-    rise   = $realtime;
     BUSY   = 1'b1;
     STROBE = 1'b1;
-    decide(1'b0, above);
 
-    // End the start pulse at its fixed width, or on its decision if that comes later
-    if ($realtime < rise + START_WIDTH_NS)
-      #(rise + START_WIDTH_NS - $realtime);
+    // End the start pulse at its fixed width, whenever its decision ends
+    // Busy holds only while DISC is high at the end of the start pulse, so a
+    // decision that ends later still reaches DISC but starts no loop strobe.
+    v     = latch_v;
+    t     = decision_ns(v, 1'b0);
+    above = v > 0.0;
+    DISC <= #(t) above;
+    #(START_WIDTH_NS);
     STROBE = 1'b0;
+    if (t > START_WIDTH_NS) above = 1'b0;
 
     // Loop while the latch decides above
     while (above && BUSY && STROBE_EN) begin

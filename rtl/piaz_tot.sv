@@ -16,23 +16,19 @@ module piaz_tot (
   // synchroniser, so a shorter wait clears busy inside a healthy burst.
   localparam int WATCH_CYCLES = 3;
 
+  logic       strobe_clock;
+  logic       strobe_clk;
+  logic       armed;
   logic       decision;
   logic       previous;
-  logic       strobe_fall;
-  logic       reset_late;
-  logic       strobe_clk;
+  logic       busy_strobe;
   logic [5:0] count;
-  logic       hit_toggle;
   logic       echo;
 
   logic       hit_active;
   logic       flag_clk;
   logic       hit_clk;
   logic       load_clk;
-  logic       toggle_seen;
-  logic       decision_sampled;
-  logic       new_hit;
-  logic       hit_next;
   logic       busy_meta;
   logic       busy_sync;
   logic       echo_meta;
@@ -40,80 +36,80 @@ module piaz_tot (
   logic       epoch;
   logic [1:0] waited;
 
-  // Gate the falling edge of STROBE
-  // The gate's latch is transparent while STROBE is high. Its clock is held
-  // low through the reset, so that it is cleared rather than left at its
-  // power-up state. Every flop of the STROBE domain sits on the one gated
-  // clock, because a second gate level narrowed the short fast-range pulses
-  // until the counter flops missed them.
-  assign strobe_fall = ~STROBE & RST_N;
+  // Gate the rising edge of STROBE
+  // Each rise takes the decision that the strobe before it left on DISC. A
+  // loop strobe falls only after its decision, and a fixed-width strobe whose
+  // decision ends after its fall is followed by a low phase of at least
+  // 12 ns, so DISC is steady while the gate's latch is open (STROBE low) and
+  // at the rise. The counter clock is the high phase of STROBE, which lasts
+  // at least one decision time, never the short low phase of a fast burst.
+  // The clock is held low through the reset, so that the gate's latch is
+  // cleared rather than left at its power-up state.
+  assign strobe_clock = STROBE & RST_N;
 
-  // Keep DISC out of the gate until its latch has closed on the reset
-  // release. Releasing the reset raises strobe_fall while STROBE is low, and
-  // DISC may still hold a decision from before the baseline phase.
-  sky130_fd_sc_hd__dlygate4sd3_1 reset_delay (.A(RST_N), .X(reset_late));
-
+  // Keep the clock for one more strobe after each above decision
+  // busy_strobe is set by the reset and holds decision or previous as they
+  // will be after the next rise, so the gate's enable is one gate from a
+  // flop. The enable must settle within one strobe period at ss.
   sky130_fd_sc_hd__dlclkp_4 strobe_gate (
-    .CLK(strobe_fall), .GATE((DISC & reset_late) | decision | previous), .GCLK(strobe_clk));
+    .CLK(strobe_clock), .GATE(DISC | busy_strobe), .GCLK(strobe_clk));
 
-  // Capture the held decision and count above decisions
-  // DISC goes straight to one flop and the gate, because near threshold it
-  // settles late in the strobe. Everything else works on this copy one
-  // strobe later. The first above decision after a below one starts a new
-  // hit at 1.
+  // Take the held decision and count above decisions
+  // DISC goes only to the decision flop and the gate, because the latch may
+  // leave it until late in the low phase. The counter works on the taken
+  // decision one strobe later, at the same rise that takes the next one, so
+  // the count is final at the strobe that clears decision. The first strobe
+  // after the reset only arms the capture, because DISC then still holds a
+  // decision from before the baseline phase. The first above decision after
+  // a below one starts a new hit at 1.
   always_ff @(posedge strobe_clk or negedge RST_N) begin
     if (!RST_N) begin
-      decision   <= 1'b0;
-      previous   <= 1'b0;
-      count      <= 6'd0;
-      hit_toggle <= 1'b0;
-      echo       <= 1'b0;
+      armed       <= 1'b0;
+      decision    <= 1'b0;
+      previous    <= 1'b0;
+      busy_strobe <= 1'b1;
+      count       <= 6'd0;
+      echo        <= 1'b0;
     end else begin
-      decision <= DISC;
-      previous <= decision;
+      armed       <= 1'b1;
+      decision    <= DISC & armed;
+      previous    <= decision;
+      busy_strobe <= (DISC & armed) | decision;
       if (decision) begin
-        if (!previous) begin
-          count      <= 6'd1;
-          hit_toggle <= ~hit_toggle;
-        end else if (count != 6'd63) begin
+        if (!previous)
+          count <= 6'd1;
+        else if (count != 6'd63)
           count <= count + 6'd1;
-        end
         echo <= epoch;
       end
     end
   end
 
-  // Derive the hit flag on CLK40
-  // In the slow range STROBE is CLK40, so the decision is sampled directly.
-  // In the fast range a new hit is flagged through the toggle, which changes
-  // a few ns after the CLK40 edge that started the burst, and the end of the
-  // burst, which is asynchronous, passes through a second flop.
-  assign new_hit    = hit_toggle ^ toggle_seen;
-  assign hit_next   = RANGE ? new_hit | decision_sampled : decision;
-  assign hit_active = new_hit | decision | decision_sampled | HIT;
-
   // Gate CLK40
   // In the slow range CLK40 runs only around a hit. The fast range keeps it
   // for the watchdog, and the hit flag gate below saves its flops then.
+  assign hit_active = decision | HIT;
+
   sky130_fd_sc_hd__dlclkp_1 flag_gate (.CLK(CLK40), .GATE(RANGE | hit_active), .GCLK(flag_clk));
   sky130_fd_sc_hd__dlclkp_1 hit_gate (.CLK(flag_clk), .GATE(hit_active), .GCLK(hit_clk));
 
+  // Flag the hit on CLK40
+  // The decision falls only at a strobe fired by a CLK40 edge (a slow strobe
+  // or a start pulse), a strobe delay after that edge. In the fast range it
+  // rises at the first loop strobe, about 10 ns into the cycle of the start
+  // pulse, or at a start pulse when the first decision ended late. So one
+  // flop samples it in both ranges.
   always_ff @(posedge hit_clk or negedge RST_N) begin
-    if (!RST_N) begin
-      toggle_seen      <= 1'b0;
-      decision_sampled <= 1'b0;
-      HIT              <= 1'b0;
-    end else begin
-      toggle_seen      <= hit_toggle;
-      decision_sampled <= decision;
-      HIT              <= hit_next;
-    end
+    if (!RST_N)
+      HIT <= 1'b0;
+    else
+      HIT <= decision;
   end
 
   // Load the output count where HIT falls
-  // The count is final one strobe after the last above decision, and HIT
-  // falls at least one CLK40 cycle later, in both ranges.
-  sky130_fd_sc_hd__dlclkp_1 load_gate (.CLK(flag_clk), .GATE(HIT & ~hit_next), .GCLK(load_clk));
+  // The count is final at the strobe that clears decision, a strobe delay
+  // after the CLK40 edge before the one where HIT falls.
+  sky130_fd_sc_hd__dlclkp_1 load_gate (.CLK(flag_clk), .GATE(HIT & ~decision), .GCLK(load_clk));
 
   always_ff @(posedge load_clk or negedge RST_N) begin
     if (!RST_N)

@@ -11,8 +11,8 @@ file mkdir $scratch
 
 # Run the post on a deck of tests/cases against a run folder and return {exit_code output}
 proc run_channel {deck folder} {
-    set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.8 [info nameofexecutable] $::script \
-        [file join $::cases $deck] 2>@1} output]
+    set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.8 \
+        [info nameofexecutable] $::script [file join $::cases $deck] 2>@1} output]
     return [list $code $output]
 }
 
@@ -20,11 +20,11 @@ proc figures {output} {
     return [lsearch -all -inline -regexp [split $output "\n"] {^(function_ok|count) = }]
 }
 
-# Copy the known-answer run into a fresh folder as channel.dat, optionally rewritten line by line
-proc run_folder {name {rewrite {}}} {
+# Copy a known-answer run into a fresh folder as channel.dat, optionally rewritten line by line
+proc run_folder {name {rewrite {}} {run channel_run.dat}} {
     set folder [file join $::scratch $name]
     file mkdir $folder
-    set handle [open [file join $::cases channel_run.dat] r]
+    set handle [open [file join $::cases $run] r]
     set lines [split [string trimright [read $handle] "\n"] "\n"]
     close $handle
     if {$rewrite ne ""} {
@@ -154,6 +154,54 @@ test channel-3.6 {an empty run fails with no figures} -body {
     set result [run_channel channel_good.sp $folder]
     list [lindex $result 0] [figures [lindex $result 1]]
 } -result {1 {}}
+
+# Capture instant, COUNT read and its hold
+set capture [run_folder capture {} channel_capture.dat]
+
+test channel-4.1 {decisions taken at the rise of STROBE pass with the count of the first hit} -body {
+    set result [run_channel channel_capture_good.sp $capture]
+    list [lindex $result 0] [figures [lindex $result 1]]
+} -result {0 {{function_ok = 1} {count = 7}}}
+
+test channel-4.2 {a decision that ends 0.1 ns after the fall of its strobe is counted at the next rise} -body {
+    set lines [split [lindex [run_channel channel_capture_good.sp $capture] 1] "\n"]
+    llength [lsearch -all -regexp $lines {^hit 200-520 ns: decisions 7, COUNT 7 at 428\.1 ns .*: ok$}]
+} -result 1
+
+test channel-4.3 {the stale decision at the first strobe after the baseline phase is left out} -body {
+    set lines [split [lindex [run_channel channel_capture_good.sp $capture] 1] "\n"]
+    llength [lsearch -all -regexp $lines {^quiet 60-190 ns: decisions 0, .*: ok$}]
+} -result 1
+
+test channel-4.4 {COUNT is read after a HIT fall that comes after the window} -body {
+    set lines [split [lindex [run_channel channel_capture_good.sp $capture] 1] "\n"]
+    llength [lsearch -all -regexp $lines {^hit 700-870 ns: decisions 5, COUNT 5 at 903\.1 ns .*: ok$}]
+} -result 1
+
+test channel-4.5 {decisions read at the fall of STROBE would miss the late decision} -body {
+    set folder [run_folder swapped {{lines} {
+        set swapped {}
+        foreach line $lines {
+            set fields [regexp -all -inline {\S+} $line]
+            lset fields 5 [format %e [expr {1.8 - [lindex $fields 5]}]]
+            lappend swapped " [join $fields {  }]"
+        }
+        return $swapped
+    }} channel_capture.dat]
+    figures [lindex [run_channel channel_capture_good.sp $folder] 1]
+} -result {{function_ok = 0} {count = 7}}
+
+foreach {number deck what count} {
+    4.6 channel_capture_overrun.sp {HIT that falls only inside the next window}       7
+    4.7 channel_capture_late.sp    {COUNT that loads 3.5 ns after HIT falls}          5
+    4.8 channel_capture_cleared.sp {COUNT cleared 10 ns after it loads}               2
+    4.9 channel_capture_over.sp    {COUNT one over the decisions}                     4
+    4.10 channel_capture_under.sp  {COUNT one under the decisions}                    3
+} {
+    test channel-$number "$what fails" -body {
+        figures [lindex [run_channel $deck $capture] 1]
+    } -result [list {function_ok = 0} "count = $count"]
+}
 
 file delete -force $scratch
 cleanupTests

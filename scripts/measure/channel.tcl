@@ -8,8 +8,11 @@ source [file join [file dirname [file normalize [info script]]] edges.tcl]
 set vectors {clk40 az strobe disc hit count5 count4 count3 count2 count1 count0}
 set kinds {quiet hit}
 
-# HIT must change within this time after a CLK40 rising edge
+# HIT and COUNT must change within this time after a CLK40 rising edge
 set clock_to_flag 2e-9
+
+# COUNT must hold from its read for this long
+set count_hold 25e-9
 
 # Read the windows of a deck from its "* window KIND FROM TO" lines, in time order
 proc read_windows {path} {
@@ -136,42 +139,102 @@ proc on_clock {edges clock_rises} {
     return 1
 }
 
+# First edge at or after a time, or an empty string
+proc first_after {times from} {
+    foreach time $times {
+        if {$time >= $from} {
+            return $time
+        }
+    }
+    return ""
+}
+
+# STROBE rises at which piaz_tot takes a decision
+# Each rise takes DISC as the strobe before it left it. The first rise of the
+# run and the first after each baseline phase find a decision from before
+# strobing started, which the counter leaves out.
+proc capture_rises {waves} {
+    set rises [edges_of $waves strobe rise]
+    set skipped [lrange $rises 0 0]
+    foreach fall [edges_of $waves az fall] {
+        set first [first_after $rises $fall]
+        if {$first ne ""} {
+            lappend skipped $first
+        }
+    }
+    set taken {}
+    foreach rise $rises {
+        if {$rise ni $skipped} {
+            lappend taken $rise
+        }
+    }
+    return $taken
+}
+
+# Above decisions taken from one time to another, with DISC read at each capture rise
+proc decisions_in {waves from to} {
+    set decisions 0
+    foreach time [inside $::captures $from $to] {
+        incr decisions [high_at $waves disc $time]
+    }
+    return $decisions
+}
+
 # Judge every window and return {ok first_count}
 proc check_run {waves windows} {
+    lassign [dict get $waves clk40] times
+    set run_end [lindex $times end]
     set clock_rises [edges_of $waves clk40 rise]
     set ok 1
     set first_count ""
+    set index 0
     foreach window $windows {
         lassign $window kind from to
+        incr index
+        set next_from [expr {$index < [llength $windows] ? [lindex $windows $index 1] : $run_end}]
         set disc_rises [inside [edges_of $waves disc rise] $from $to]
         set hit_rises [inside [edges_of $waves hit rise] $from $to]
-        set hit_falls [inside [edges_of $waves hit fall] $from $to]
-        set decisions 0
-        foreach time [inside [edges_of $waves strobe fall] $from $to] {
-            incr decisions [high_at $waves disc $time]
-        }
         set label [format "%s %.0f-%.0f ns" $kind [expr {$from * 1e9}] [expr {$to * 1e9}]]
 
         # Quiet window: no decision and no flag without charge
         if {$kind eq "quiet"} {
+            set decisions [decisions_in $waves $from $to]
             set good [expr {$decisions == 0 && [llength $disc_rises] == 0 && [llength $hit_rises] == 0}]
             puts "$label: decisions $decisions, HIT rises [llength $hit_rises]: [expr {$good ? {ok} : {FAIL}}]"
             set ok [expr {$ok && $good}]
             continue
         }
 
-        # Hit window: one flag on clock edges, count equal to the decisions, held while HIT is low
+        # Find where HIT falls, which may be after the window but before the next one
+        set hit_falls [inside [edges_of $waves hit fall] $from $to]
+        set fall ""
+        if {[llength $hit_rises] == 1} {
+            set fall [first_after [edges_of $waves hit fall] [lindex $hit_rises 0]]
+            if {$fall ne "" && $fall >= $next_from} {
+                set fall ""
+            }
+        }
+        set flagged [expr {[llength $hit_rises] == 1 && $fall ne "" && [llength $hit_falls] <= 1}]
+
+        # Read COUNT once the output register has loaded, and end the window after the read
+        set read [expr {$flagged ? $fall + $::clock_to_flag : $to}]
+        set end [expr {max($to, $read)}]
+        set decisions [decisions_in $waves $from $end]
         set expected [expr {min($decisions, 63)}]
         set before [count_at $waves $from]
-        set count [count_at $waves $to]
-        set flagged [expr {[llength $hit_rises] == 1 && [llength $hit_falls] == 1}]
-        set aligned [expr {$flagged && [on_clock [concat $hit_rises $hit_falls] $clock_rises]}]
+        set count [count_at $waves $read]
+        set aligned [expr {$flagged && [on_clock [list [lindex $hit_rises 0] $fall] $clock_rises]}]
         set held 0
+        set kept 0
         if {$flagged} {
             set held [expr {[count_at $waves [expr {[lindex $hit_rises 0] - 0.2e-9}]] == $before}]
+            set hold_end [expr {min($read + $::count_hold, $run_end)}]
+            set kept [expr {[count_at $waves $hold_end] == $count}]
         }
-        set good [expr {$decisions > 0 && $flagged && $aligned && $held && $count == $expected}]
-        puts "$label: decisions $decisions, COUNT $count (before $before), HIT rises [llength $hit_rises] falls [llength $hit_falls], on clock edges $aligned, held while HIT low $held: [expr {$good ? {ok} : {FAIL}}]"
+        set good [expr {$decisions > 0 && $flagged && $aligned && $held && $kept && $count == $expected}]
+        puts [format "%s: decisions %d, COUNT %d at %.1f ns (before %d), HIT rises %d falls %d, on clock edges %d, held while HIT low %d, kept a period %d: %s" \
+            $label $decisions $count [expr {$read * 1e9}] $before [llength $hit_rises] [expr {$fall eq "" ? 0 : 1}] \
+            $aligned $held $kept [expr {$good ? {ok} : {FAIL}}]]
         set ok [expr {$ok && $good}]
         if {$first_count eq ""} {
             set first_count $count
@@ -190,6 +253,7 @@ if {[catch {
     set level [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) / 2.0 : 0.9}]
     set windows [read_windows [lindex $argv 0]]
     set waves [load_run [file join $folder channel.dat] $windows]
+    set captures [capture_rises $waves]
     lassign [check_run $waves $windows] function_ok count
 } message]} {
     puts stderr "channel: $message"

@@ -7,11 +7,6 @@ module sky130_fd_sc_hd__dlclkp_1 (input CLK, input GATE, output GCLK);
   assign GCLK = CLK & enable;
 endmodule
 
-// Delay cell model for RTL simulation
-module sky130_fd_sc_hd__dlygate4sd3_1 (input A, output X);
-  assign #0.5 X = A;
-endmodule
-
 // Clock gate of four times the drive, same function
 module sky130_fd_sc_hd__dlclkp_4 (input CLK, input GATE, output GCLK);
   sky130_fd_sc_hd__dlclkp_1 gate (.CLK(CLK), .GATE(GATE), .GCLK(GCLK));

@@ -34,7 +34,9 @@ module tb_piaz_logic #(
   always #12.5 clk40 = ~clk40;
 
   // Watch for unknown outputs once the first baseline phase has run
-  always @(posedge az) was_reset = 1;
+  // AZ acts through its synchroniser, so the logic is cleared a few cycles
+  // after AZ rises and is known when AZ falls.
+  always @(negedge az) was_reset = 1;
   always @(negedge clk40)
     if (was_reset && (^{az_in, az_lat, th_en, strobe_en, rst_n, hit, count, busy_clr}) === 1'bx)
     begin
@@ -144,7 +146,7 @@ module tb_piaz_logic #(
     join
     @(negedge hit) edge_fall = clock_edges;
     #1;
-    check("slow hit delay", edge_rise - edge_first, 1);
+    check("slow hit delay", edge_rise - edge_first, 2);
     check("slow hit length", edge_fall - edge_rise, decisions);
     check("slow count", count, decisions > 63 ? 63 : decisions);
   endtask
@@ -161,13 +163,13 @@ module tb_piaz_logic #(
     burst = 1;
     repeat (decisions) begin
       #0.2 burst_strobe = 1;
-      #0.3 disc = 1;
-      #(period / 2 - 0.5) burst_strobe = 0;
+      #0.6 disc = 1;
+      #(period / 2 - 0.8) burst_strobe = 0;
       #(period / 2 - 0.2);
     end
     #0.2 burst_strobe = 1;
-    #0.3 disc = 0;
-    #(period / 2 - 0.5) burst_strobe = 0;
+    #0.6 disc = 0;
+    #(period / 2 - 0.8) burst_strobe = 0;
     busy = 0;
     burst = 0;
     @(negedge hit);
@@ -190,13 +192,13 @@ module tb_piaz_logic #(
     burst = 1;
     repeat (decisions) begin
       #0.2 burst_strobe = 1;
-      #0.3 disc = 1;
-      #(period / 2 - 0.5) burst_strobe = 0;
+      #0.6 disc = 1;
+      #(period / 2 - 0.8) burst_strobe = 0;
       #(period / 2 - 0.2);
     end
     #0.2 burst_strobe = 1;
-    #0.3 disc = 0;
-    #(period / 2 - 0.5) burst_strobe = 0;
+    #0.6 disc = 0;
+    #(period / 2 - 0.8) burst_strobe = 0;
     @(posedge clk40);
     #0.5;
     busy = 0;
@@ -218,8 +220,8 @@ module tb_piaz_logic #(
     burst = 1;
     repeat (decisions) begin
       #0.2 burst_strobe = 1;
-      #0.3 disc = 1;
-      #(period / 2 - 0.5) burst_strobe = 0;
+      #0.6 disc = 1;
+      #(period / 2 - 0.8) burst_strobe = 0;
       #(period / 2 - 0.2);
     end
     edge_stall = clock_edges;
