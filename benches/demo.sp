@@ -1,7 +1,7 @@
 PIAZ whole channel, one baseline phase and one 10 ke- hit
 * The short run behind make: the sequencer runs one baseline phase, then a 10 ke- charge peaks at
-* the latch input at the CLK40 edge at 750 ns. Set range to 0 (slow) or 1 (fast). The logic runs in
-* Icarus through d_cosim (spice/piaz_pixel_icarus.spice).
+* the latch input at the CLK40 edge at 750 ns, and the run goes on until HIT has fallen. Set range
+* to 0 (slow) or 1 (fast). The logic runs in Icarus through d_cosim (spice/piaz_pixel_icarus.spice).
 * window quiet 0.32e-6 0.68e-6
 * window hit 0.68e-6 1.05e-6
 .include benches/include/sensor.inc
@@ -30,7 +30,7 @@ save v(clk40) v(az) v(strobe) v(disc) v(hit) v(count5) v(count4) v(count3) v(cou
 * Reload once, so that a parameter set from the command line (range) takes effect
 reset
 * Step at most 0.1 ns, which the fast range's short STROBE low phases need
-tran 0.1n 1050n
+tran 0.1n 1150n
 wrdata channel.dat v(clk40) v(az) v(strobe) v(disc) v(hit) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 .endc
 .end

@@ -443,11 +443,157 @@ waveforms.
        its count is lost, because the deck starts the next baseline phase on the edge that would
        load it.
      - serious
-     - Not mended. The deck is kept.
-     - function row (unmet at ss, pending)
+     - Mended in the logic (E1 below). The deck is kept.
+     - function row at tt, ss and ff
    * - D13
      - At ff one loop strobe near the end of a fast burst stayed high for 12.7 ns, because the latch
        input was near zero and the latch regenerates slowly at the low common mode of ff.
      - medium
-     - Not mended. It puts tot_fast at ff 0.38 ns over its limit.
-     - tot_fast row (unmet at ff, pending)
+     - Not mended in the core. It put tot_fast at ff 0.38 ns over its limit until the counter's
+       inputs became lighter (E6 below).
+     - tot_fast row at tt, ss and ff
+
+Review of the drawn core
+------------------------
+
+These cases were found by reading the landed netlists, logic and benches with the run folders of
+a whole CI run on the drawn core, by short runs at corners that CI does not run, and by a reading
+of the plan's changes after the drawn core against the landed logic. IDs E1 to E8 are the review's
+own; the fixes follow the order in which they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - In the channel deck at ss the first 10 ke- hit has 12 decisions, HIT falls at 1051.2 ns and
+       the deck raises AZ at 1050.0 ns. AZ cleared the sequencer's run flag asynchronously, and run
+       is the counter's reset, so COUNT stayed 0 and the function row failed at ss.
+     - serious
+     - AZ acts only through its synchronised edge in piaz_seq, whose own clock gate AZ reopens.
+       After that edge strobing stops, a finished hit loads its count, the logic is reset and the
+       switches move, in that order (doc/logic.md).
+     - function row at tt, ss and ff (channel deck, the case kept as it was); logic bench cases
+       with AZ on the load edge, one CLK40 period before it and one after, in both ranges
+   * - E2
+     - At a corner outside CI's three, the first decision of a 4 ke- fast burst ended 0.1 ns after
+       its 8.2 ns start strobe fell. The counter counted 8 and the bench 7. On the extracted core
+       at ff a start-strobe decision ends 0.84 ns after the fall (fast bench, run 5).
+     - serious
+     - piaz_tot takes each decision on the next rise of STROBE, after DISC has been held through
+       the whole low phase, and scripts/measure/channel.tcl counts DISC at that same instant. The
+       counter clock is then STROBE's high phase rather than its short low phase.
+     - logic bench cases with the model's decision ending 0.1 ns before, at and 0.1 ns after the
+       strobe's fall; channel_fast_short on the kit's transistor netlists at tt, ss and ff; flow
+       setup row with DISC's latest change after the fall as its input delay; channel.tcl tests
+   * - E3
+     - With the fix of E1 alone, piaz_tot stays live for one or two CLK40 edges after AZ while the
+       strobe is cut and the threshold plate drops, so a cut strobe can decide above and raise HIT
+       with no charge.
+     - serious
+     - Strobing stops first, on a falling CLK40 edge so that no slow strobe is cut, and no strobe
+       follows a cut fast-range strobe, so its decision is never taken. The logic is reset before
+       the switches move.
+     - quiet windows after every baseline phase in the channel decks and the logic bench;
+       late_hit and range benches
+   * - E4
+     - With the fix of E1, the count loaded at the AZ edge was cleared by the following reset
+       25 to 50 ns later, after the deck's window had ended.
+     - serious
+     - COUNT is valid from HIT falling for at least one CLK40 period and until the reset that
+       follows a baseline phase (README, ports). channel.tcl reads COUNT 2 ns after HIT falls and
+       lets the hit window end after that read.
+     - channel decks; channel.tcl tests
+   * - E5
+     - The output latch can change after the fall of a fixed-width strobe, while the counter's
+       STROBE-domain gate takes DISC through its enable, and a runt gated clock can upset several
+       count bits.
+     - serious
+     - As E2. The gate's latch now samples DISC while STROBE is low and DISC is steady.
+     - as E2
+   * - E6
+     - One loop strobe near the end of a fast burst at ff stays high for 12.7 ns, which puts
+       tot_fast at 90.38 ns against 90 ns. The latch's decision time near balance had no budget.
+     - medium
+     - Measured, not mended here. benches/latch.sp prints the decision time of the latch schematic
+       at 0.1, 1 and 10 mV at every corner (latch bench). Inside the drawn core the latch decides
+       much more slowly (the model bench's oscillator run), which the schematic bench does not
+       show. With the lighter inputs of the new counter on DISC and STROBE (3.1 and 1.6 fF
+       against 4.4 and 2.4 fF) the fast bench no longer shows the stretched strobe, and tot_fast
+       is 86.5, 78.7 and 85.6 ns at tt, ss and ff, so its margin at ff rests on that load.
+     - latch bench at tt, ss and ff; model bench (loop decision law); tot_fast row
+   * - E7
+     - The fast bench's arrival sweep holds both 16 and 23 counts for 10 ke- at ff, so an arrival
+       taken from it lies within about 2 ns of a CLK40 edge, where a timing error of 1 to 2 ns in
+       the model moves the count by a CLK40 period's worth of strobes.
+     - serious
+     - The model carries the measured delay from the charge to the threshold crossing, and the
+       model bench compares at an arrival whose transistor crossing lies about 12 ns from the
+       nearest CLK40 edge, which it prints.
+     - model_agreement at tt, ss and ff (model bench)
+   * - E8
+     - CI took 194 CPU minutes on 8 cores and 92 minutes pinned to two cores before the model, the
+       flow and their faults. The four channel decks were two thirds of it, because the logic ran
+       as kit transistor netlists (250 to 570 CPU s per simulated microsecond).
+     - serious
+     - Three channel decks and the run behind make simulate the synthesised logic in Icarus through
+       d_cosim (spice/piaz_pixel_icarus.spice). channel_fast_short and the power bench keep the
+       kit's transistor netlists at every corner they run. The model-moving fault aims at the fast
+       bench, the logic fault at the Icarus logic bench.
+     - CI user time and two-core wall time in the README
+
+Findings while building the model and the flow
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - `make`, run on a clean clone as a new user would, printed "decisions 20, COUNT 22: FAIL" for
+       the fast range, because its deck ran both ranges at a 0.25 ns step, which the fast range
+       does not hold.
+     - medium
+     - The deck behind make runs at 0.1 ns with the logic in Icarus, so both ranges finish in
+       under a minute at typical.
+     - `make` (demo bench at tt, both ranges)
+   * - G2
+     - The leakage bench bisected to 31.25 e-, so its 93.74 e- at tt lay anywhere from about 62 to
+       125 e- against the stretch row's 100 e-.
+     - medium
+     - Ten bisection steps give 3.9 e-, printed beside the figure as bisection_step_e. A 0.1 ns
+       step gave the same two thresholds at tt.
+     - leakage_shift row (stretch)
+   * - G3
+     - benches/blocks/power_breakdown.sp named the kit by a fixed path and set the threshold pin to
+       an old value.
+     - minor
+     - It runs through signoff sim, which supplies the kit and the corner, and every bench takes
+       the pin from benches/include/pin.inc.
+     - power_breakdown through signoff sim at tt (total equal to the power bench)
+   * - G4
+     - A first fix of E2 captured DISC 0.24 to 0.76 ns after STROBE fell, through a delay cell. The
+       flow found setup slack of -0.93 ns at the fast corner, because DISC can change 0.84 ns after
+       a start strobe's fall at ff, and no longer delay survives the 0.6 ns low phases of the fast
+       loop. The delay cell also drew about 1.1 uW.
+     - serious
+     - Replaced by the capture on the next rise of STROBE (E2).
+     - flow_setup row
+   * - G5
+     - The model bench found that the latch inside the drawn core decides about five times more
+       slowly than the latch schematic with stiff inputs (3.48 against 0.59 ns at 45 mV at tt).
+     - medium
+     - Not explained yet. The extracted core puts unequal couplings on the latch's inner nodes
+       (for example 1.1 against 0.42 fF to DISC), which is a likely cause. The model takes its
+       loop decision law from the drawn core, and its clocked decisions from the schematic latch.
+     - model bench (model_agreement); listed in signoff/pending

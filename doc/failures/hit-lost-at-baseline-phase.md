@@ -27,6 +27,8 @@ first core decided below. That points to a slower return of the preamplifier
 output in the slow range with the shielded wiring. This was not probed.
 
 ## Status
-Not mended. The deck is kept as it is, and the function row stands as unmet at ss in
-signoff/pending. A slow-range preamplifier with more tail current would return faster, but it adds
-to the idle power, which already misses.
+Mended in the logic. AZ now acts only through its synchronised edge in piaz_seq: strobing stops,
+a finished hit loads its count, the logic is reset and the switches move, in that order
+(doc/logic.md). The deck is kept as it was. On this tree the first hit at ss gives 12 decisions,
+its below decision at 1025 ns is taken at 1050 ns, HIT falls at 1076.4 ns and COUNT reads 12
+(signoff sim of the channel bench at ss, logic in Icarus).

@@ -23,5 +23,7 @@ These files were written by the project for the tests in `tests/`. They are not 
 | channel_capture.dat | written by channel_capture.tcl: slow-range vectors over 1.9 us, STROBE rising 0.4 ns after CLK40 from 100 ns, DISC left high from before the baseline phase until the first strobe, HIT 1.1 ns after its clock edges; hits of 7 decisions (the first ending 0.1 ns after its strobe's fall, COUNT 7), 5 (HIT falls at 901 ns, COUNT 5), 3 (COUNT loads 3.5 ns late), 2 (COUNT cleared 10 ns after it loads), 3 (COUNT 4) and 4 (COUNT 3) | see the decks |
 | channel_capture_good.sp | the stale first strobe, the 7-decision hit, a quiet window and the hit whose HIT falls after its window | function_ok 1, count 7, and function_ok 0 with STROBE inverted |
 | channel_capture_overrun.sp, channel_capture_late.sp, channel_capture_cleared.sp, channel_capture_over.sp, channel_capture_under.sp | a window over each fault of channel_capture.dat | function_ok 0 |
+| model_csa_pulse.txt | a CSA pulse from the model's own equations: 30 uV/e-, 10 ke- at 100 ns, rise 4 ns, slope 5 mV/ns, knee 50 mV | those parameters, fitted back by the model bench's extraction |
+| model_csa_garbled.txt | the same pulse with a nan field | error |
 
 Edges in the transient files are linear ramps of 0.2 ns sampled at their corners, so a crossing at 0.9 V falls exactly at the middle of a ramp.
