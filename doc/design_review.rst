@@ -490,7 +490,10 @@ own; the fixes follow the order in which they were built.
        counter clock is then STROBE's high phase rather than its short low phase.
      - logic bench cases with the model's decision ending 0.1 ns before, at and 0.1 ns after the
        strobe's fall; channel_fast_short on the kit's transistor netlists at tt, ss and ff; flow
-       setup row with DISC's latest change after the fall as its input delay; channel.tcl tests
+       setup row with DISC's latest change after the fall as its input delay; channel.tcl tests;
+       benches/blocks/start_race.sp by hand (a start-pulse decision 0.03 ns after the fall at tt
+       with 1765.6 e-, 0.13 ns at ff with 2531.3 e-, not reproduced at ss). No CI deck puts such
+       a decision on the transistor logic yet (listed in signoff/pending)
    * - E3
      - With the fix of E1 alone, piaz_tot stays live for one or two CLK40 edges after AZ while the
        strobe is cut and the threshold plate drops, so a cut strobe can decide above and raise HIT

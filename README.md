@@ -88,8 +88,10 @@ every failure is on the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the netlists and runs the whole channel at typical through one baseline phase and one 10 ke- hit, both ranges at once, printing the hit window and COUNT of each |
+| `make` | builds the netlists and runs the whole channel at typical through one baseline phase and one 10 ke- hit, both ranges at once (logic in Icarus, 0.1 ns step, under a minute), printing the hit window, COUNT and a pass or fail for each |
 | `make test` | builds everything, runs the Tcl measurement tests and the logic testbench on the RTL and on the gates, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
+| `make logic-bench` | runs the self-checking logic bench and reset test around the model, on the RTL and on the gates |
+| `make flow` | takes the logic through the stock OpenROAD flow for sky130hd into `build/flow/orfs` and prints its slack and violations |
 | `make layout` | draws piaz_disc in Magic from `layout/piaz_disc.tcl` into `build/layout/` |
 | `make crossings` | runs the block benches at the crossings of the supply, temperature and process ranges and writes `doc/crossings.md` (outside CI) |
 | `make orbit` | reruns the hold bench over a whole orbit at ff with a 2 ns step (outside CI) |
@@ -101,7 +103,16 @@ every failure is on the pending list in `signoff/pending`.
 The sign-off configuration `signoff/piaz.toml` includes the locked limits and lists the analog leaf
 cells piaz_csa, piaz_bias, piaz_inj and piaz_disc in its library. The logic is not listed: the
 netlists that `make` synthesises into `build/logic/` are `.include`d by `spice/piaz_pixel.spice`, and
-`signoff` supplies the kit's sky130_fd_sc_hd transistor netlists for their cells. The schematics in
+`signoff` supplies the kit's sky130_fd_sc_hd transistor netlists for their cells. The power bench and
+channel_fast_short, which carries the latch-to-counter interface at every corner, simulate those
+transistor netlists. The channel, channel_fast and channel_fast_edge decks and the run behind `make`
+only need the logic to do its job, so they run the same synthesised netlists in Icarus through
+ngspice's d_cosim (`spice/piaz_pixel_icarus.spice`, with the kit's Verilog models), which is about
+ten times faster; each deck's header says which it uses. Three command benches complete the
+configuration: `model` (scripts/model/model.tcl) takes the model's parameters from short block runs
+at its corner and compares the model's fast-range count with the transistors', `logic`
+(tests/logic/logic_bench.tcl) runs the self-checking bench and reset test around the model, and
+`flow` (flow/run.tcl) runs the stock OpenROAD flow. The schematics in
 `xschem/` are the sources: you edit them in xschem, and each device carries the reason for its size
 in a note beside it. `signoff/piaz_disc.toml` signs off the drawn core alone, extracted, and
 `signoff/demo/` and `signoff/crossings/` hold the configurations behind `make` and `make crossings`,
@@ -151,13 +162,18 @@ custom transistors.
 
 ### Baseline phase and logic
 
-AZ runs once an orbit. piaz_seq synchronises it to CLK40, opens the input reset switches, four
-cycles later the latch-side switches, one cycle later steps the threshold, and four cycles later
-releases strobing and the logic together, once the threshold step has settled to within 2% at the
-latch input (84 ns at tt in benches/blocks/disc_settle.sp). piaz_tot counts above decisions on the falling edge of
-STROBE, enabled by DISC through a clock gate, and saturates at 63. HIT is raised in the CLK40 domain
-for at least one cycle per hit, COUNT is loaded into an output register where HIT falls, and a
-watchdog pulses BUSY_CLR when busy stays set with no strobe.
+AZ runs once an orbit. piaz_seq synchronises it to CLK40 in its own gated flops, which AZ itself
+reopens, and every action of AZ follows that synchronised edge in order: strobing stops on the next
+falling CLK40 edge, a finished hit loads its count, the logic is reset, and the switches close.
+When AZ falls, piaz_seq opens the input reset switches, four cycles later the latch-side switches,
+one cycle later steps the threshold, and four cycles later releases strobing and the logic
+together, once the threshold step has settled to within 2% at the latch input (84 ns at tt in
+benches/blocks/disc_settle.sp). piaz_tot takes each decision on the next rise of STROBE, after the
+latch has held it through the whole low phase, so a decision that ends after the fall of a
+fixed-width strobe is still counted exactly once. It counts above decisions through one clock gate
+and saturates at 63. HIT is raised in the CLK40 domain for at least one cycle per hit, COUNT is
+loaded into an output register where HIT falls, and a watchdog pulses BUSY_CLR when busy stays set
+with no strobe. doc/logic.md gives the edge tables.
 
 ### Threshold setting
 
@@ -180,18 +196,20 @@ lowered the threshold, so the pin must be set again whenever the latch rows are 
 | VCAL_HI, VCAL_LO | analog in | calibration levels of the injection step |
 | INJ | digital in | injection strobe; high steps Cinj down and injects electrons |
 | CLK40 | digital in | 40 MHz clock |
-| AZ | digital in | baseline phase, asynchronous to CLK40, at least 250 ns once an orbit; AZ must fall at least 2 us after the last possible hit |
+| AZ | digital in | baseline phase, asynchronous to CLK40, at least 250 ns once an orbit; AZ must fall at least 2 us after the last possible hit. Every action follows the second CLK40 edge that sees AZ high. A hit whose below decision was taken by then loads its count; a hit still running is dropped (HIT falls at the logic reset and COUNT reads 0) |
 | RANGE | digital in | 0 slow (strobed by CLK40, IKRUM 15 nA), 1 fast (local oscillator, IKRUM 60 nA) |
-| HIT | digital out | rises at the CLK40 edge after the first above decision, high for at least one cycle |
-| COUNT[5:0] | digital out | above decisions of the last hit, saturating at 63, valid while HIT is low |
+| HIT | digital out | slow range: rises at the second CLK40 edge after the strobe of the first above decision and falls at the second edge after the strobe of the first below one. Fast range: rises at the first CLK40 edge after the start pulse of the first above decision (the second if that decision ended after the start pulse's fall) and falls at the edge after the start pulse that follows the burst |
+| COUNT[5:0] | digital out | above decisions of the last hit, saturating at 63, loaded where HIT falls and valid from 2 ns after that edge for at least one CLK40 period, until the next load or the logic reset after a baseline phase |
 | DISC, STROBE | test out | latch decision and strobe |
 
 ### What is not built yet
 
-The real-number model, the logic's sign-off benches and its OpenROAD flow, the S-curve fit and the
-model and logic faults are not built yet. Power, tot_fast at ff and the slow-range function at ss
-miss with the drawn core, and the loop frequency misses at one crossing. Each stands in
-`signoff/pending` with its figure and reason, and each failure has a note in `doc/failures/`.
+The S-curve fit and its transistor run and the datasheet are not built yet. The power row misses
+with the drawn core, the model's slow-range INL (a stretch row) misses at ff, and the loop frequency
+missed at one crossing. No transistor deck yet places a decision within 0.5 ns of a fixed-width
+strobe's fall at every corner, and the flow does not check the hold path from STROBE to CLK40.
+Each stands in `signoff/pending` with its figure and reason, and each failure has a note in
+`doc/failures/`.
 
 ## Layout of the repository
 
@@ -199,9 +217,11 @@ miss with the drawn core, and the loop frequency misses at one crossing. Each st
 |---|---|
 | `xschem/` | leaf schematics: piaz_csa, piaz_bias, piaz_inj, piaz_preamp, piaz_latch, piaz_osc |
 | `layout/` | the Magic Tcl script that draws piaz_disc |
-| `spice/` | hand-written levels above them: piaz_disc, piaz_analog (the chain without logic), piaz_pixel (the channel) |
+| `spice/` | hand-written levels above them: piaz_disc, piaz_analog (the chain without logic), piaz_pixel (the channel with the logic as kit transistor netlists) and piaz_pixel_icarus (the same with the logic in Icarus through d_cosim) |
 | `rtl/` | piaz_seq (baseline sequencer) and piaz_tot (ToT counter and hit flag) |
-| `scripts/` | Yosys synthesis, the SPICE pin mapper, the Tcl measurements, the crossings report and the layout picture |
+| `model/` | the real-number SystemVerilog model of the channel around the RTL |
+| `flow/` | the OpenROAD flow script, its configuration and constraints |
+| `scripts/` | Yosys synthesis, the SPICE pin mapper, the Tcl measurements, the model bench, the crossings report and the layout picture |
 | `benches/` | the sign-off decks, one per bench, and their shared includes |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites, the logic testbench and the planted faults; inputs written by the project in `tests/cases/` |
