@@ -17,43 +17,57 @@ trim DAC.
 
 ## Results
 
-Every figure below comes from transistors: the drawn piaz_disc extracted from its layout
-(capacitance only), piaz_csa, piaz_bias and piaz_inj as xschem schematics with junction areas and
-estimated internal wire loads, and the logic as the kit's transistor netlists in the channel and
-power benches. The figures are from `signoff sim` of every bench of `signoff/piaz.toml` at tt,
-ss and ff on commit 2d629ea, which holds the design of the last `.ci/run` (see Commands). Rows that
-the configuration judges at tt alone (power, dispersion, the typical rows) give their tt figure. Each row names its bench in
-`benches/`. Rows marked as the project's are not in the specification's locked limits.
+Every figure below comes from transistors unless it names the model: the drawn piaz_disc extracted
+from its layout (capacitance only), piaz_csa, piaz_bias and piaz_inj as xschem schematics with
+junction areas and estimated internal wire loads, and the logic as the kit's transistor netlists in
+the power and channel_fast_short benches and in Icarus through d_cosim in the other channel decks.
+The figures are from the `.ci/run` of commit 6ca3493 on a clean clone pinned to two cores (see
+Commands), which ran every bench of `signoff/piaz.toml` at tt, ss and ff. Rows that the
+configuration judges at one corner give that figure. Each row names its bench in `benches/`. Rows
+marked as the project's are not in the specification's locked limits.
 
 | row (bench) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
 | detect_2000e_typical, detect_2000e (threshold) | at least 1 hit | 1 | 1 | 1 | met |
 | reject_1000e_typical, reject_1000e (threshold) | at most 0 hits | 0 | 0 | 0 | met |
-| function_typical, function (channel, slow range) | pass | pass | fail | pass | unmet at ss, pending |
+| function_typical, function (channel, slow range) | pass | pass | pass | pass | met |
 | function_fast_typical, function_fast (channel_fast, 10 ke-), project's | pass | pass | pass | pass | met |
-| function_fast_short (channel_fast_short, 4 ke-), project's | pass | pass | pass | pass | met |
+| function_fast_short (channel_fast_short, 4 ke-, transistor logic), project's | pass | pass | pass | pass | met |
 | function_fast_edge (channel_fast_edge, 3 and 20 ke-), project's | pass | pass | pass | pass | met |
 | enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 142.8 | 130.6 | 161.1 | met |
 | dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 90.0 | | | met |
-| tot_fast (fast), charge in time | at most 90 ns | 85.6 | 73.15 | 90.38 | unmet at ff, pending |
-| osc_frequency (fast) | 160 to 320 MHz | 281.7 | 164.2 | 305.0 | met |
-| power (power) | at most 32 uW | 32.77 | | | unmet, pending |
+| tot_fast (fast), charge in time | at most 90 ns | 86.47 | 78.69 | 85.55 | met |
+| osc_frequency (fast) | 160 to 320 MHz | 282.5 | 164.3 | 306.8 | met |
+| power (power) | at most 32 uW | 33.39 | | | unmet, pending |
 | csa_stability (stability) | at least 60 deg | 80.1 | 81.1 | 82.0 | met |
 | krummenacher_stability (stability) | at least 60 deg | 67.9 | 71.9 | 64.1 | met |
 | startup (startup) | at most 80 us | 56.7 | 65.6 | 50.0 | met |
-| leakage_shift (leakage), stretch | at most 100 e- | 93.7 | 31.2 | 31.2 | met, bisection step 31 e- |
-| hold (hold), over one orbit, project's, judged at ff | at most 50 e- | 2.9 | 6.1 | 1.4 | met |
+| model_agreement (model), fast-range count for 10 ke-, model against transistors | at most 2 counts | 1 (18, 17) | 0 (9, 9) | 1 (20, 19) | met |
+| logic_bench (logic), self-checking bench around the model | 0 failures | 0 | | | met |
+| logic_reset (logic), unknown outputs after reset, RTL and gates | 0 | 0 | | | met |
+| flow_setup, flow_hold (flow), worst of the kit's slow and fast corners, 5% derate | at least 0 ns | 0.301, 0.205 | | | met |
+| flow_routing (flow) | 0 violations | 0 | | | met |
+| leakage_shift (leakage), stretch, bisection step 3.9 e- | at most 100 e- | 89.8 | 54.7 | 23.4 | met |
+| inl_slow (model), stretch, best-fit line, 3 to 20 ke- | at most 1 count | 0.965 | 0.519 | 1.006 | unmet at ff |
+| inl_fast (model), stretch, best-fit line, 3 to 20 ke- | at most 1 count | 0.795 | 0.525 | 0.560 | met |
+| hold (hold), over one orbit, project's, judged at ff | at most 50 e- | | | 1.4 | met |
 | late_hit_shift (late_hit), project's | at most 50 e- | 27.7 | 31.9 | 21.6 | met |
 | late_hit_false_hits (late_hit), project's | 0 | 0 | 0 | 0 | met |
-| range_drift (range), project's | at most 40 e- | 12.1 | 20.4 | 5.5 | met |
+| range_drift (range), project's | at most 40 e- | 11.7 | 20.2 | 5.3 | met |
 | range_false_hits (range), project's | 0 runs | 0 | 0 | 0 | met |
-| model_agreement, inl_slow, inl_fast (model) | | | | | not built |
-| logic_bench, logic_reset, flow rows (logic, flow) | | | | | not built as sign-off benches |
+
+The fast-range ToT came under its limit at ff when the counter's inputs became lighter (DISC
+3.1 fF and STROBE 1.6 fF against 4.4 and 2.4 fF), which removed the one stretched loop strobe of
+the worst arrival. Its margin at ff rests on that load (doc/design_review.rst, E6). The INL of the
+model is the largest distance of a count from the least-squares line of count on charge.
 
 The drawn core alone (`signoff/piaz_disc.toml`) is DRC-clean in the kit's KLayout deck and in
 Magic's full rules, matches its schematic in netgen (163 devices, 17 ports), holds 475 fF of
 extracted wiring and measures 39.8 x 117.3 um (4707 um2 by signoff's area figure). Its planted layout fault is caught by
-LVS, and the planted circuit fault of `signoff/piaz.toml` by the detect_2000e row. The picture
+LVS. The planted faults of `signoff/piaz.toml` are caught too: the single Cf unit by the
+detect_2000e row, the IOSC unit drawn twice as long in piaz_bias (which moves the model's extracted
+oscillator frequency at tt from 295.2 to 247.8 MHz) by the osc_frequency row, and the counter that
+wraps past 63 by the logic bench. The picture
 below is written by scripts/layout_png.py (`make layout-png`) from the GDS that `make layout` builds.
 
 ![layout of piaz_disc](doc/piaz_disc_layout.png)
@@ -63,13 +77,30 @@ Figures printed beside the rows by the same run:
 | figure | tt | ss | ff |
 |---|---|---|---|
 | threshold with VTH at 0.105 V (threshold bench) | 1516 e- | 1641 e- | 1297 e- |
-| threshold before compensation, mean and sigma of 30 samples (dispersion bench, stored offset added back) | 1538 e-, 609 e- | | |
+| threshold before compensation, mean and sigma of 30 samples (dispersion bench, stored offset added back) | 1538 e-, 608 e- | | |
 | ENC from .noise alone, slow range (noise bench) | 78 e- | 74 e- | 98 e- |
 | ENC estimate in the fast range (noise bench) | 175 e- | 158 e- | 193 e- |
 | CSA_OUT undershoot after 10 ke-, slow and fast range (stability bench) | 4.3, 10.7 mV | 3.4, 9.3 mV | 5.6, 12.1 mV |
-| fast-range count for 10 ke-, lowest and highest over the arrival sweep (fast bench) | 14 to 22 | 7 to 11 | 16 to 23 |
-| count for 10 ke-, slow and fast range (channel, channel_fast) | 11, 21 | 0 (hit lost, 12 for the second hit), 11 | 11, 23 |
-| idle power in the fast range (power bench) | 142.0 uW | | |
+| fast-range count for 10 ke-, lowest and highest over the arrival sweep (fast bench) | 14 to 22 | 7 to 12 | 16 to 24 |
+| count for 10 ke-, slow and fast range (channel, channel_fast) | 11, 21 | 12, 11 | 11, 23 |
+| idle power in the fast range (power bench) | 142.5 uW | | |
+| model parameters: CSA gain, discharge slope, oscillator frequency at full input, residual offset (model bench) | 34.85 uV/e-, 5.90 mV/ns, 296.1 MHz, -0.92 mV | 28.6 uV/e-, 4.69 mV/ns, 178.7 MHz, -0.58 mV | 41.22 uV/e-, 7.26 mV/ns, 327.3 MHz, -1.56 mV |
+| delay from the charge to the threshold crossing, and its distance from the nearest CLK40 edge (model bench) | 3.94 ns, 12.02 ns | 3.82 ns, 12.03 ns | 3.87 ns, 12.03 ns |
+
+The latch bench (benches/latch.sp) measures the decision time of the latch schematic with its
+inputs held at the corner's VCM. signoff runs no bench that no row uses, so it did not run in CI;
+`signoff sim signoff/piaz.toml latch` on commit 272ddb5 gave these figures, from STROBE rising to
+the decision flag:
+
+| latch input | tt | ss | ff |
+|---|---|---|---|
+| 0.1 mV | 1.00 ns | 1.00 ns (decided the wrong way) | 1.42 ns |
+| 1 mV | 0.83 ns | 0.83 ns | 1.02 ns |
+| 10 mV | 0.69 ns | 0.66 ns | 0.76 ns |
+
+Inside the drawn core the latch decides about five times more slowly (3.48 ns at 45 mV at tt, from
+the model bench's oscillator run), which this schematic bench does not show and which is not yet
+explained.
 
 The ENC estimate adds, in quadrature, the CSA output noise that CAC stores when the input switches
 open and the kT/C of the input nodes and of Caz (with the corner's capacitances) to the .noise
@@ -118,16 +149,14 @@ in a note beside it. `signoff/piaz_disc.toml` signs off the drawn core alone, ex
 `signoff/demo/` and `signoff/crossings/` hold the configurations behind `make` and `make crossings`,
 which CI does not run.
 
-`.ci/run` took 1895 s (31.6 minutes) of wall time and 200 CPU minutes (user time of `.ci/run`)
-on a clean clone of commit 83670a7 on an 8-core machine, over both the aim of 30 minutes and the
-budget of 150 CPU minutes (2171 s and 233 CPU minutes on commit 0d90676, the same design). The run
-before the shielded core (commit d705481) took 1412 s and 145 CPU minutes, so the shielded core's
-larger extracted netlist costs 40 to 60% more. The two
-sign-off configurations run at once. Most of the time is the three fast-range channel decks, which
-simulate the logic at transistor level with a 0.1 ns step at three corners (about 103 CPU minutes,
-584 to 828 s a run), then the slow-range channel deck (974 to 1052 s a run) and the 30 dispersion
-samples (per-run times from the run of 0d90676). It was not timed on a 2-core machine; from the
-CPU time it would take about 100 minutes there.
+`.ci/run` on a clean clone of commit 6ca3493, with an empty HOME and pinned to two cores
+(`taskset -c 0,1 .ci/run`), took 3190 s (53.2 minutes) of wall time and 101 CPU minutes (6057 s of
+user time), inside CI's 120 minutes and the budget of 150 CPU minutes, though over the aim of 30
+minutes. It was not timed again on all eight cores of this machine; the run before these changes
+(commit ac00287) took 1774 s and 194 CPU minutes on eight cores, and 5504 s pinned to two. The two
+sign-off configurations run at once. The largest parts are the 30 dispersion samples and
+channel_fast_short, the one channel deck that keeps the logic as kit transistor netlists at three
+corners. The other channel decks, whose logic runs in Icarus, take 30 to 45 CPU s a corner.
 
 ## Design
 
