@@ -2,7 +2,7 @@ PIAZ whole channel with its logic, fast range
 * One baseline phase runs through the sequencer, AZ falling 0.7 ns after a CLK40 edge, followed by
 * a quiet window with no charge and a 10 ke- hit whose latch input peaks about 29 ns after the
 * charge, at the CLK40 edge at 750 ns. The post script judges every window below from the written
-* edges. The other baseline phases of the slow deck run in channel_fast_short.sp and
+* edges. The other baseline phases of the slow deck run in race.sp (the race bench) and
 * channel_fast_edge.sp.
 * The logic runs in Icarus through d_cosim (spice/piaz_pixel_icarus.spice).
 * window quiet 0.32e-6 0.68e-6

@@ -406,7 +406,8 @@ waveforms.
        the latch input peaks 28 to 29 ns after the charge.
      - minor
      - The decks send it 29 ns before the edge.
-     - channel_fast, channel_fast_short, channel_fast_edge and fast benches
+     - channel_fast, channel_fast_edge and fast benches; the race bench bisects its arrival
+       around the same timing
    * - D7
      - The fast-range decks need a 0.1 ns step: at 0.25 ns one counter bit toggled on both edges of
        a 1 ns clock pulse at ff.
@@ -489,11 +490,12 @@ own; the fixes follow the order in which they were built.
        the whole low phase, and scripts/measure/channel.tcl counts DISC at that same instant. The
        counter clock is then STROBE's high phase rather than its short low phase.
      - logic bench cases with the model's decision ending 0.1 ns before, at and 0.1 ns after the
-       strobe's fall; channel_fast_short on the kit's transistor netlists at tt, ss and ff; flow
+       strobe's fall; the race bench at tt, ss and ff (function_fast_short and race_at_fall rows),
+       which aims a 4 ke- start-pulse decision at the pulse's fall on the analog chain and runs the
+       whole channel there on the kit's transistor netlists (doc/failures/race-deck-aim.md); at ss
+       no arrival brings the decision within 0.5 ns of the fall (listed in signoff/pending); flow
        setup row with DISC's latest change after the fall as its input delay; channel.tcl tests;
-       benches/blocks/start_race.sp by hand (a start-pulse decision 0.03 ns after the fall at tt
-       with 1765.6 e-, 0.13 ns at ff with 2531.3 e-, not reproduced at ss). No CI deck puts such
-       a decision on the transistor logic yet (listed in signoff/pending)
+       tests/race.test
    * - E3
      - With the fix of E1 alone, piaz_tot stays live for one or two CLK40 edges after AZ while the
        strobe is cut and the threshold plate drops, so a cut strobe can decide above and raise HIT
@@ -545,8 +547,11 @@ own; the fixes follow the order in which they were built.
        as kit transistor netlists (250 to 570 CPU s per simulated microsecond).
      - serious
      - Three channel decks and the run behind make simulate the synthesised logic in Icarus through
-       d_cosim (spice/piaz_pixel_icarus.spice). channel_fast_short and the power bench keep the
-       kit's transistor netlists at every corner they run. The model-moving fault aims at the fast
+       d_cosim (spice/piaz_pixel_icarus.spice). The race bench's channel runs and the power bench
+       keep the kit's transistor netlists at every corner they run; the race bench takes over the
+       case of the former channel_fast_short deck (AZ falling 12.9 ns after a clock edge, a 4 ke-
+       burst) and finds its arrival on the analog chain, so that one to three transistor runs a
+       corner suffice. The model-moving fault aims at the fast
        bench, the logic fault at the Icarus logic bench.
      - CI user time and two-core wall time in the README
 
@@ -600,3 +605,13 @@ Findings while building the model and the flow
        (for example 1.1 against 0.42 fF to DISC), which is a likely cause. The model takes its
        loop decision law from the drawn core, and its clocked decisions from the schematic latch.
      - model bench (model_agreement); listed in signoff/pending
+   * - G6
+     - An arrival or charge that put a start-pulse decision at the pulse's fall on the analog chain
+       did not do so on the channel with its transistor logic (1.23 ns before the fall at tt, the
+       next pulse at another arrival). The transistor sequencer comes out of the operating point in
+       any state, and a deck that held AZ for 163 ns, under the pin's 250 ns minimum, left a 75 ns
+       baseline phase and the latch inputs' common mode 19 mV off.
+     - medium
+     - The race deck holds AZ for 262.9 ns, and the bench's fine bisection replays the logic's
+       outputs from a channel run (doc/failures/race-deck-aim.md).
+     - race bench at tt, ss and ff

@@ -4,6 +4,46 @@ package require Tcl 8.6
 
 namespace eval ::decks {}
 
+# Stop a command bench that is not run through signoff, which sets its folder, header, netlist
+# and supply
+proc ::decks::require_signoff {bench} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
+        if {![info exists ::env($name)]} {
+            puts stderr "$bench: $name is not set; run this bench through signoff"
+            exit 1
+        }
+    }
+}
+
+# The path to include for a project file
+# A file that names a co-simulated model by $ROOT is copied into the run folder with the model
+# linked there, since ngspice lowers the case of a path in sim_args; its own includes are made
+# absolute.
+proc ::decks::include {root path folder} {
+    set source [file join $root $path]
+    set handle [open $source r]
+    set text [read $handle]
+    close $handle
+    if {![regexp {sim_args=\["\$ROOT/([^"]+)"\]} $text -> model]} {
+        return $source
+    }
+    set link [file join $folder [file tail $model]]
+    file delete -force $link
+    file link -symbolic $link [file join $root $model]
+    set output {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> inner]} {
+            set line ".include \"[file join $root $inner]\""
+        }
+        lappend output [string map [list "\$ROOT/$model" "./[file tail $model]"] $line]
+    }
+    set copy [file join $folder [file tail $path]]
+    set handle [open $copy w]
+    puts -nonewline $handle [join $output "\n"]
+    close $handle
+    return $copy
+}
+
 # Write a copy of a deck with the header, the netlist, absolute includes and new parameters
 proc ::decks::prepare {root deck folder name header netlist parameters} {
     set handle [open [file join $root $deck] r]
@@ -17,7 +57,21 @@ proc ::decks::prepare {root deck folder name header netlist parameters} {
             switch -- $path {
                 header.spice { set line ".include \"$header\"" }
                 cells.spice  { set line ".include \"$netlist\"" }
-                default      { set line ".include \"[file join $root $path]\"" }
+                kit_cells.spice {
+                    # The kit's standard cells, which a command bench's netlist leaves out
+                    if {![info exists ::env(PDK_ROOT)]} {
+                        error "decks: $deck needs the kit's cells, and PDK_ROOT is not set"
+                    }
+                    set line ".include \"[file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]\""
+                }
+                default      {
+                    # run/ names a file that the bench wrote into the run folder
+                    if {[string match run/* $path]} {
+                        set line ".include \"[file join $folder [string range $path 4 end]]\""
+                    } else {
+                        set line ".include \"[::decks::include $root $path $folder]\""
+                    }
+                }
             }
         } elseif {[regexp {^\.(c?s?param)\s+(\w+)\s*=} $line -> kind key] && [dict exists $parameters $key]} {
             set line ".$kind $key=[dict get $parameters $key]"

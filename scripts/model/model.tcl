@@ -6,12 +6,7 @@ set root [pwd]
 source [file join $root scripts model decks.tcl]
 source [file join $root scripts model extract.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD} {
-    if {![info exists ::env($name)]} {
-        puts stderr "model: $name is not set; run this bench through signoff"
-        exit 1
-    }
-}
+::decks::require_signoff model
 set folder $::env(SIGNOFF_DIR)
 set level [expr {$::env(SIGNOFF_VDD) / 2.0}]
 set charge 10000

@@ -20,7 +20,8 @@ trim DAC.
 Every figure below comes from transistors unless it names the model: the drawn piaz_disc extracted
 from its layout (capacitance only), piaz_csa, piaz_bias and piaz_inj as xschem schematics with
 junction areas and estimated internal wire loads, and the logic as the kit's transistor netlists in
-the power and channel_fast_short benches and in Icarus through d_cosim in the other channel decks.
+the power bench and the race bench's channel runs and in Icarus through d_cosim in the other channel
+decks.
 The figures are from the `.ci/run` of commit 6ca3493 on a clean clone pinned to two cores (see
 Commands), which ran every bench of `signoff/piaz.toml` at tt, ss and ff. Rows that the
 configuration judges at one corner give that figure. Each row names its bench in `benches/`. Rows
@@ -32,7 +33,8 @@ marked as the project's are not in the specification's locked limits.
 | reject_1000e_typical, reject_1000e (threshold) | at most 0 hits | 0 | 0 | 0 | met |
 | function_typical, function (channel, slow range) | pass | pass | pass | pass | met |
 | function_fast_typical, function_fast (channel_fast, 10 ke-), project's | pass | pass | pass | pass | met |
-| function_fast_short (channel_fast_short, 4 ke-, transistor logic), project's | pass | pass | pass | pass | met |
+| function_fast_short (race, 4 ke- aimed at the fall of its start pulse, every channel run on transistor logic), project's | pass | pass | pass | pass | met |
+| race_at_fall (race), distance of that decision from the pulse's fall, project's | at most 0.5 ns | TT | SS | FF | unmet at ss, pending |
 | function_fast_edge (channel_fast_edge, 3 and 20 ke-), project's | pass | pass | pass | pass | met |
 | enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 142.8 | 130.6 | 161.1 | met |
 | dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 90.0 | | | met |
@@ -135,12 +137,14 @@ The sign-off configuration `signoff/piaz.toml` includes the locked limits and li
 cells piaz_csa, piaz_bias, piaz_inj and piaz_disc in its library. The logic is not listed: the
 netlists that `make` synthesises into `build/logic/` are `.include`d by `spice/piaz_pixel.spice`, and
 `signoff` supplies the kit's sky130_fd_sc_hd transistor netlists for their cells. The power bench and
-channel_fast_short, which carries the latch-to-counter interface at every corner, simulate those
-transistor netlists. The channel, channel_fast and channel_fast_edge decks and the run behind `make`
+the race bench's channel runs (benches/race.sp), which carry the latch-to-counter interface at every
+corner, simulate those transistor netlists. The channel, channel_fast and channel_fast_edge decks and the run behind `make`
 only need the logic to do its job, so they run the same synthesised netlists in Icarus through
 ngspice's d_cosim (`spice/piaz_pixel_icarus.spice`, with the kit's Verilog models), which is about
-ten times faster; each deck's header says which it uses. Three command benches complete the
-configuration: `model` (scripts/model/model.tcl) takes the model's parameters from short block runs
+ten times faster; each deck's header says which it uses. Four command benches complete the
+configuration: `race` (scripts/measure/race.tcl) finds on the analog chain the arrival of a 4 ke-
+charge whose first decision ends at the fall of its fixed-width start pulse and runs the whole
+channel there with its transistor logic, `model` (scripts/model/model.tcl) takes the model's parameters from short block runs
 at its corner and compares the model's fast-range count with the transistors', `logic`
 (tests/logic/logic_bench.tcl) runs the self-checking bench and reset test around the model, and
 `flow` (flow/run.tcl) runs the stock OpenROAD flow. The schematics in
