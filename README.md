@@ -22,7 +22,7 @@ from its layout (capacitance only), piaz_csa, piaz_bias and piaz_inj as xschem s
 junction areas and estimated internal wire loads, and the logic as the kit's transistor netlists in
 the power bench and the race bench's channel runs and in Icarus through d_cosim in the other channel
 decks.
-The figures are from the `.ci/run` of commit 6ca3493 on a clean clone pinned to two cores (see
+The figures are from the `.ci/run` of commit 7d72d92 on a clean clone pinned to two cores (see
 Commands), which ran every bench of `signoff/piaz.toml` at tt, ss and ff. Rows that the
 configuration judges at one corner give that figure. Each row names its bench in `benches/`. Rows
 marked as the project's are not in the specification's locked limits.
@@ -34,7 +34,7 @@ marked as the project's are not in the specification's locked limits.
 | function_typical, function (channel, slow range) | pass | pass | pass | pass | met |
 | function_fast_typical, function_fast (channel_fast, 10 ke-), project's | pass | pass | pass | pass | met |
 | function_fast_short (race, 4 ke- aimed at the fall of its start pulse, every channel run on transistor logic), project's | pass | pass | pass | pass | met |
-| race_at_fall (race), distance of that decision from the pulse's fall, project's | at most 0.5 ns | TT | SS | FF | unmet at ss, pending |
+| race_at_fall (race), distance of that decision from the pulse's fall, project's | at most 0.5 ns | 0.077 | 6.95 | 0.073 | unmet at ss, pending |
 | function_fast_edge (channel_fast_edge, 3 and 20 ke-), project's | pass | pass | pass | pass | met |
 | enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 142.8 | 130.6 | 161.1 | met |
 | dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 90.0 | | | met |
@@ -153,14 +153,15 @@ in a note beside it. `signoff/piaz_disc.toml` signs off the drawn core alone, ex
 `signoff/demo/` and `signoff/crossings/` hold the configurations behind `make` and `make crossings`,
 which CI does not run.
 
-`.ci/run` on a clean clone of commit 6ca3493, with an empty HOME and pinned to two cores
-(`taskset -c 0,1 .ci/run`), took 3190 s (53.2 minutes) of wall time and 101 CPU minutes (6057 s of
-user time), inside CI's 120 minutes and the budget of 150 CPU minutes, though over the aim of 30
-minutes. It was not timed again on all eight cores of this machine; the run before these changes
-(commit ac00287) took 1774 s and 194 CPU minutes on eight cores, and 5504 s pinned to two. The two
-sign-off configurations run at once. The largest parts are the 30 dispersion samples and
-channel_fast_short, the one channel deck that keeps the logic as kit transistor netlists at three
-corners. The other channel decks, whose logic runs in Icarus, take 30 to 45 CPU s a corner.
+`.ci/run` on a clean clone of commit 7d72d92, with an empty HOME and pinned to two cores
+(`taskset -c 0,1 .ci/run`), took 4556 s (75.9 minutes) of wall time and 142 CPU minutes (8534 s of
+user time in `make test`), inside CI's 120 minutes and the budget of 150 CPU minutes, though over
+the aim of 30 minutes. It was not run unpinned on all eight cores of this machine; the run before
+the model, the flow and the logic changes (commit ac00287) took 1774 s and 194 CPU minutes on eight
+cores, and 5504 s pinned to two. The two sign-off configurations run at once. The largest parts
+are the race bench, whose channel runs keep the logic as kit transistor netlists (about 8, 11 and
+20 CPU minutes at tt, ss and ff in runs by hand with `signoff sim`), and the 30 dispersion samples.
+The other channel decks, whose logic runs in Icarus, take 30 to 45 CPU s a corner.
 
 ## Design
 
@@ -239,8 +240,9 @@ lowered the threshold, so the pin must be set again whenever the latch rows are 
 
 The S-curve fit and its transistor run and the datasheet are not built yet. The power row misses
 with the drawn core, the model's slow-range INL (a stretch row) misses at ff, and the loop frequency
-missed at one crossing. No transistor deck yet places a decision within 0.5 ns of a fixed-width
-strobe's fall at every corner, and the flow does not check the hold path from STROBE to CLK40.
+missed at one crossing. At ss no arrival of a 4 ke- charge brings a start-pulse decision within
+0.5 ns of the pulse's fall (race_at_fall), and the flow does not check the hold path from STROBE to
+CLK40.
 Each stands in `signoff/pending` with its figure and reason, and each failure has a note in
 `doc/failures/`.
 
