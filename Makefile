@@ -7,7 +7,7 @@ XSCHEM_NETLISTS := $(patsubst %,build/xschem/%.spice,$(XSCHEM_CELLS))
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all build netlists channel test tcltest signoff pending crossings orbit clean
+.PHONY: all build netlists channel test tcltest signoff pending crossings orbit scurve plots schematic-png clean
 all: channel
 
 build: netlists logic logic-icarus layout
@@ -62,6 +62,29 @@ crossings: build
 orbit: build
 	signoff sim signoff/piaz.toml hold --corner ff --at step=2n --out build/orbit
 	@grep -h -E '^(droop_e|latch_drift_mv|input_drift_mv|cf_mid_drift_mv) = ' build/orbit/spec/hold/*/run.log
+
+# S-curve at typical in the slow range, on transistors with seeded input noise (outside CI)
+scurve: netlists layout
+	signoff sim signoff/scurve/piaz.toml scurve --corner tt --out build/scurve
+	@grep -v -E '^(scurve|calibration)_[a-z0-9_]+: ' build/scurve/spec/scurve/tt/command.log
+
+# Datasheet plots from the last make test, the latch bench and make scurve (outside CI, needs gnuplot)
+plots:
+	signoff sim signoff/piaz.toml latch -j 2 --out build/datasheet/latch
+	tclsh scripts/datasheet_plots.tcl build/signoff/piaz/spec build/signoff/piaz_disc/spec \
+		build/datasheet/latch/spec build/scurve/spec doc/plots
+
+# Pictures of the CSA and discriminator schematics for the datasheet (needs xvfb-run)
+SCHEMATIC_PICTURES := piaz_csa piaz_preamp piaz_latch piaz_osc
+schematic-png:
+	@mkdir -p $(HOME)/.xschem doc/plots
+	for cell in $(SCHEMATIC_PICTURES); do \
+	  rm -f doc/plots/$$cell.png; \
+	  xvfb-run -a -s "-screen 0 1920x1200x24" xschem --rcfile $(XSCHEMRC) -q \
+	    --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	    --command "xschem zoom_full; xschem print png doc/plots/$$cell.png 2400 1500; exit" xschem/$$cell.sch; \
+	  test -s doc/plots/$$cell.png || { echo "schematic-png: xschem wrote no picture of $$cell"; exit 1; }; \
+	done
 
 clean:
 	rm -rf build

@@ -1,6 +1,6 @@
 PIAZ latch decision time near balance
 * The latch schematic alone, its inputs held at the VCM that piaz_bias makes at the corner, with
-* 0.1, 1 and 10 mV between them. Each overdrive runs four strobes of the slow range with the sign
+* 0.1 to 30 mV between them. Each overdrive runs four strobes of the slow range with the sign
 * alternating, so that DISC toggles. The decision time runs from STROBE rising to the decision
 * flag DEC rising, both at half the supply, and is the longer of the two signs. The extracted
 * core's wiring is not in this bench, so its figures are those of the schematic.
@@ -37,18 +37,30 @@ set num_threads=1
 save v(strobe) v(dec) v(disc) v(vdd) v(vcm)
 
 * Run each overdrive under the label of its figures
-foreach index 1 2 3
+foreach index 1 2 3 4 5 6
   if $index = 1
     set label = at_0p1mv
     alterparam overdrive = 0.1m
   end
   if $index = 2
+    set label = at_0p3mv
+    alterparam overdrive = 0.3m
+  end
+  if $index = 3
     set label = at_1mv
     alterparam overdrive = 1m
   end
-  if $index = 3
+  if $index = 4
+    set label = at_3mv
+    alterparam overdrive = 3m
+  end
+  if $index = 5
     set label = at_10mv
     alterparam overdrive = 10m
+  end
+  if $index = 6
+    set label = at_30mv
+    alterparam overdrive = 30m
   end
   reset
   tran 0.01n 100n

@@ -331,10 +331,12 @@ waveforms.
      - The xschem files were drawn by generators with a label on every pin, so no schematic could
        be followed, and sizes lived in four files.
      - medium
-     - The generators are retired and the .sch files are the sources. piaz_preamp, piaz_latch and
-       piaz_osc are redrawn as wired schematics; piaz_csa, piaz_bias and piaz_inj keep their
-       labelled layout with a note beside each device.
-     - LVS of piaz_disc against its schematics
+     - The generators are retired and the .sch files are the sources. All six leaf cells are
+       wired schematics with a note beside each device. piaz_csa, piaz_bias and piaz_inj were
+       redrawn last, keeping every instance and net name.
+     - LVS of piaz_disc against its schematics; scripts/compare_netlists.tcl on the netlists of
+       piaz_csa, piaz_bias and piaz_inj before and after their redrawing (same circuit, 73, 58 and
+       10 lines)
    * - F21
      - The discriminator core was not drawn.
      - serious
@@ -615,3 +617,56 @@ Findings while building the model and the flow
      - The race deck holds AZ for 262.9 ns, and the bench's fine bisection replays the logic's
        outputs from a channel run (doc/failures/race-deck-aim.md).
      - race bench at tt, ss and ff
+
+Findings while building the S-curve and the datasheet
+------------------------------------------------------
+
+These cases were found by the transistor S-curve run and by reading the three leaf schematics
+while they were redrawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The transistor S-curve at tt, with a seeded white input noise sized so that the noise
+       bench's formula gave its 142.8 e-, fitted 195.5 +- 16.5 e-. The bench took the signal per
+       electron at the latch input from a baseline inside a strobe's high phase, where the latch's
+       kickback pulls the difference down by about 20 mV (104.2 against 64 uV/e- at the strobe),
+       and it added the CSA noise stored on CAC and the input kT/C, which the latch-side auto-zero
+       mostly cancels, while it counted the preamplifier noise that Caz freezes only once.
+     - serious
+     - The noise bench reads the latch difference at the foot of each STROBE rise, counts the
+       .noise spectrum at the latch input twice, and adds the Caz kT/C and the part r of the
+       CSA-stored and input kT/C terms that the latch-side auto-zero leaves, measured with a step
+       on the preamplifier input (doc/failures/enc-estimate-at-strobe.md). The estimate rose
+       from 142.8, 130.6 and 161.1 e- to 182.8, 167.5 and 194.5 e- at tt, ss and ff.
+     - enc row at tt, ss and ff; make scurve (fitted noise against the estimate)
+   * - H2
+     - piaz_inj drives one switch of each pair from INJ and the other from INJ_N, one inverter
+       later, so VCAL_HI and VCAL_LO are shorted through the plate for an inverter delay at each
+       INJ edge.
+     - minor
+     - None for one channel, whose calibration levels are its own. Calibration lines shared by a
+       pixel core need break-before-make switching.
+     - read in the schematic, not simulated; listed in signoff/pending
+   * - H3
+     - The fast-range IPRE source in piaz_bias had about 25 mV of drain-source margin over its
+       saturation voltage at tt, against about 60 mV for the slow-range units, in one operating
+       point of the bias cell alone.
+     - medium
+     - None yet. No bench measures that margin at ss or -30 C.
+     - fast-range rows at ss (fast, channel_fast); listed in signoff/pending
+   * - H4
+     - Some notes beside devices disagreed with the circuit: L 0.5 um devices called minimum size,
+       the VCM diode called strongly inverted at 89 nA, the VCN feed called 0.1 uA against about
+       0.15 uA. IPRE_F and RANGE_N in piaz_bias carry no wire-load estimate.
+     - minor
+     - The notes are corrected. The two wire loads are not added, because the redrawn netlists
+       had to stay the same circuit.
+     - read in the schematics

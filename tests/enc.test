@@ -101,65 +101,147 @@ test enc-3.7 {command line fails without its arguments} -body {
     lindex [run_enc [case enc_white.txt]] 0
 } -result 1
 
-# Noise bench post: signals, spectra and sampled capacitances in one folder
+# Noise bench post: signals, spectra, capacitances and the residue step in one folder
 set post [file join $root scripts measure noise_post.tcl]
 
-proc post_folder {caps} {
+# Fill a folder from case files, then apply changes given as range, kind and file
+# An empty file name leaves that file out.
+proc post_folder {{changes {}}} {
     set folder [makeDirectory noise_post_run]
-    foreach range {0 1} {
-        file copy -force [case enc_white.txt] [file join $folder noise_latch_$range]
-        file copy -force [case enc_white.txt] [file join $folder noise_csa_$range]
-        set handle [open [file join $folder noise_signal_$range] w]
-        puts $handle "1e-05 1e-05 1e-05"
-        close $handle
-        if {$caps ne ""} {
-            set handle [open [file join $folder noise_caps_$range] w]
-            puts $handle $caps
-            close $handle
-        } else {
-            file delete [file join $folder noise_caps_$range]
+    set names [dict create]
+    foreach range {0 1} signal {enc_signal.txt enc_signal_fast.txt} {
+        dict set names $range [dict create signal $signal caps enc_caps.txt latch enc_white.txt \
+                                   stored enc_stored.txt csa enc_ramp.txt residue enc_residue.txt]
+    }
+    foreach {range kind name} $changes {
+        dict set names $range $kind $name
+    }
+    dict for {range kinds} $names {
+        dict for {kind name} $kinds {
+            set target [file join $folder noise_${kind}_$range]
+            file delete $target
+            if {$name ne ""} {
+                file copy [case $name] $target
+            }
         }
     }
     return $folder
 }
 
-# Run the post in a folder and return {exit_code enc_e}
+# Run the post in a folder and return its exit code, its figures and its output
 proc run_post {folder} {
     set ::env(SIGNOFF_DIR) $folder
     set ::env(SIGNOFF_TEMP) 27
     set code [catch {exec [info nameofexecutable] $::post 2>@1} output]
     unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_TEMP)
-    set enc ""
-    regexp {enc_e = (\S+)} $output -> enc
-    return [list $code $enc]
+    set figures [dict create]
+    foreach name {enc_e enc_raw_e enc_fast_e} {
+        if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
+            dict set figures $name $value
+        }
+    }
+    return [list $code $figures $output]
 }
 
-test enc-4.1 {post adds kT/C of the measured capacitances} -body {
-    lassign [run_post [post_folder "50e-15 50e-15 50e-15 50e-15"]] code enc
-    list $code [expr {abs($enc - 152.69) < 0.1}]
-} -result {0 1}
+proc figure {changes name} {
+    return [dict get [lindex [run_post [post_folder $changes]] 1] $name]
+}
 
-test enc-4.2 {post catches a capacitance off by a factor of 2} -body {
-    lassign [run_post [post_folder "25e-15 25e-15 25e-15 25e-15"]] code enc
-    list $code [expr {abs($enc - 163.19) < 0.1}]
-} -result {0 1}
-
-test enc-4.3 {unequal capacitances give one answer in both orders} -body {
-    lassign [run_post [post_folder "40e-15 80e-15 60e-15 30e-15"]] code_first first
-    lassign [run_post [post_folder "80e-15 40e-15 30e-15 60e-15"]] code_second second
-    list $code_first $code_second [expr {abs($first - $second) < 1e-3}]
-} -result {0 0 1}
-
-test enc-4.4 {post fails without the capacitances} -body {
-    lindex [run_post [post_folder ""]] 0
-} -result 1
-
-test enc-4.5 {post fails on garbled capacitances} -body {
+proc exit_codes {range kind names} {
     set codes {}
-    foreach caps {"50e-15 50e-15 50e-15" "50e-15 x 50e-15 50e-15" "50e-15 -50e-15 50e-15 50e-15"} {
-        lappend codes [lindex [run_post [post_folder $caps]] 0]
+    foreach name $names {
+        lappend codes [lindex [run_post [post_folder [list $range $kind $name]]] 0]
+    }
+    return $codes
+}
+
+# Known answers at 27 C, slow range: .noise 100 e- counted twice, Caz kT/C 40.71 e- from 50 fF,
+# stored CSA noise 70.71 e-, input kT/C 81.43 e-, r 0.25, so a residue of 26.96 e-
+test enc-4.1 {post adds the spectrum twice, the Caz kT/C and the residue} -match near -body {
+    figure {} enc_e
+} -result 149.615
+
+test enc-4.2 {post keeps the raw figure to .noise alone} -match near -body {
+    figure {} enc_raw_e
+} -result 100.0
+
+test enc-4.3 {post estimates the fast range from its own files} -match near -body {
+    figure {} enc_fast_e
+} -result 74.8073
+
+test enc-4.4 {post catches a Caz capacitance off by a factor of 2} -match near -body {
+    figure {0 caps enc_caps_half.txt} enc_e
+} -result 155.055
+
+test enc-4.5 {unequal capacitances give one answer in both orders} -body {
+    set first [figure {0 caps enc_caps_unequal.txt} enc_e]
+    set second [figure {0 caps enc_caps_unequal_swapped.txt} enc_e]
+    list [expr {abs($first - 149.268) < 0.1}] [expr {abs($first - $second) < 1e-3}]
+} -result {1 1}
+
+test enc-4.6 {post catches r off by a factor of 2} -match near -body {
+    figure {0 residue enc_residue_double.txt} enc_e
+} -result 156.733
+
+test enc-4.7 {post catches stored CSA noise off by a factor of 2} -match near -body {
+    figure {0 stored enc_stored_csa_half.txt} enc_e
+} -result 152.715
+
+test enc-4.8 {post catches input kT/C off by a factor of 2} -match near -body {
+    figure {0 stored enc_stored_inputs_quarter.txt} enc_e
+} -result 153.713
+
+test enc-4.9 {post reads the CSA spectrum for the stored term} -match near -body {
+    figure {0 csa enc_white.txt} enc_e
+} -result 150.655
+
+test enc-4.10 {post names the strobe, the terms, r and the estimate} -body {
+    set output [lindex [run_post [post_folder]] 2]
+    list [string match "*at the strobe of 625.7 ns*" $output] \
+        [string match "*CSA noise stored on CAC 70.7 e-, input kT/C 81.4 e-, r 0.2500 *residue 27.0 e-*" $output] \
+        [string match "*not a periodic noise analysis*" $output]
+} -result {1 1 1}
+
+# Missing and garbled inputs
+test enc-5.1 {post fails on a missing file of either range} -body {
+    set codes {}
+    foreach {range kind} {0 signal 0 caps 0 latch 0 stored 0 csa 0 residue 1 caps 1 stored 1 csa 1 residue} {
+        lappend codes [lindex [run_post [post_folder [list $range $kind ""]]] 0]
     }
     set codes
+} -result {1 1 1 1 1 1 1 1 1 1}
+
+test enc-5.2 {post fails on a garbled or outdated signal} -body {
+    exit_codes 0 signal {enc_signal_old.txt enc_signal_zero.txt enc_signal_no_strobe.txt enc_empty.txt}
+} -result {1 1 1 1}
+
+test enc-5.3 {post fails on garbled or outdated capacitances} -body {
+    exit_codes 0 caps {enc_caps_short.txt enc_caps_old.txt enc_caps_nonnumeric.txt enc_caps_negative.txt}
+} -result {1 1 1 1}
+
+test enc-5.4 {post fails on a garbled spectrum} -body {
+    exit_codes 0 latch {enc_truncated.txt enc_nonnumeric.txt enc_negative.txt}
 } -result {1 1 1}
+
+test enc-5.5 {post fails on a garbled CSA spectrum} -body {
+    exit_codes 1 csa {enc_truncated.txt enc_nonnumeric.txt enc_negative.txt enc_empty.txt}
+} -result {1 1 1 1}
+
+test enc-5.6 {post fails on garbled stored-term inputs} -body {
+    exit_codes 0 stored {enc_stored_short.txt enc_stored_nonnumeric.txt enc_stored_zero.txt enc_stored_swapped.txt}
+} -result {1 1 1 1}
+
+test enc-5.7 {post fails on a garbled or implausible residue step} -body {
+    exit_codes 1 residue {enc_residue_short.txt enc_residue_nonnumeric.txt enc_residue_zero.txt \
+                              enc_residue_opposite.txt enc_residue_whole.txt enc_empty.txt}
+} -result {1 1 1 1 1 1}
+
+test enc-5.8 {post prints no figure when it fails} -body {
+    set sizes {}
+    foreach changes {{0 signal enc_signal_old.txt} {1 residue enc_residue_opposite.txt}} {
+        lappend sizes [dict size [lindex [run_post [post_folder $changes]] 1]]
+    }
+    set sizes
+} -result {0 0}
 
 cleanupTests

@@ -4,20 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {Injection: Cinj bottom plate stepped from VCAL_HI to VCAL_LO} 0 -200 0 0 0.4 0.4 {}
-C {devices/iopin.sym} -100 100 0 0 {name=p1 lab=IN}
-C {devices/ipin.sym} -100 140 0 0 {name=p2 lab=INJ}
-C {devices/ipin.sym} -100 180 0 0 {name=p3 lab=VCAL_HI}
-C {devices/ipin.sym} -100 220 0 0 {name=p4 lab=VCAL_LO}
-C {devices/iopin.sym} -100 260 0 0 {name=p5 lab=VDD}
-C {devices/iopin.sym} -100 300 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 100 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
-N 200 70 200 40 {lab=IN}
-C {devices/lab_pin.sym} 200 40 3 0 {name=l1 sig_type=std_logic lab=IN}
-N 200 130 200 160 {lab=PLATE}
-C {devices/lab_pin.sym} 200 160 1 0 {name=l2 sig_type=std_logic lab=PLATE}
-T {Cinj, one MIM unit, top plate on IN: ratio to Cf and Cth holds} 220 165 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 100 0 0 {name=M1
+C {devices/iopin.sym} 1160 -320 0 0 {name=p1 lab=IN}
+C {devices/ipin.sym} 100 340 0 0 {name=p2 lab=INJ}
+C {devices/ipin.sym} 280 -50 0 0 {name=p3 lab=VCAL_HI}
+C {devices/ipin.sym} 680 -50 0 0 {name=p4 lab=VCAL_LO}
+C {devices/iopin.sym} 760 70 0 0 {name=p5 lab=VDD}
+C {devices/iopin.sym} 640 290 0 1 {name=p6 lab=VSS}
+T {Charge injection} 100 -520 0 0 0.4 0.4 {}
+T {INJ low holds the bottom plate of Cinj (PLATE) at VCAL_HI. The rising edge of INJ steps it to VCAL_LO,} 100 -470 0 0 0.25 0.25 {}
+T {which injects Cinj times (VCAL_HI - VCAL_LO) into IN.} 100 -440 0 0 0.25 0.25 {}
+T {Plate switches} 100 -340 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -140 2 1 {name=M4
 L=0.15
 W=0.42
 nf=1
@@ -29,18 +26,10 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-N 480 130 480 160 {lab=INJ_N}
-C {devices/lab_pin.sym} 480 160 1 0 {name=l3 sig_type=std_logic lab=INJ_N}
-N 440 100 410 100 {lab=INJ}
-C {devices/lab_pin.sym} 410 100 0 1 {name=l4 sig_type=std_logic lab=INJ}
-N 480 70 480 40 {lab=VDD}
-C {devices/lab_pin.sym} 480 40 3 0 {name=l5 sig_type=std_logic lab=VDD}
-N 480 100 510 100 {lab=VDD}
-C {devices/lab_pin.sym} 510 100 0 0 {name=l6 sig_type=std_logic lab=VDD}
-T {INJ inverter, minimum size} 400 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 100 0 0 {name=M2
+spiceprefix=X}
+N 220 -140 260 -140 {}
+C {devices/lab_pin.sym} 260 -140 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -140 0 1 {name=M3
 L=0.15
 W=0.42
 nf=1
@@ -52,41 +41,18 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X
-}
-N 740 70 740 40 {lab=INJ_N}
-C {devices/lab_pin.sym} 740 40 3 0 {name=l7 sig_type=std_logic lab=INJ_N}
-N 700 100 670 100 {lab=INJ}
-C {devices/lab_pin.sym} 670 100 0 1 {name=l8 sig_type=std_logic lab=INJ}
-N 740 130 740 160 {lab=VSS}
-C {devices/lab_pin.sym} 740 160 1 0 {name=l9 sig_type=std_logic lab=VSS}
-N 740 100 770 100 {lab=VSS}
-C {devices/lab_pin.sym} 770 100 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {INJ inverter, minimum size} 660 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 980 100 0 0 {name=M3
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-N 1000 70 1000 40 {lab=PLATE}
-C {devices/lab_pin.sym} 1000 40 3 0 {name=l11 sig_type=std_logic lab=PLATE}
-N 960 100 930 100 {lab=INJ_N}
-C {devices/lab_pin.sym} 930 100 0 1 {name=l12 sig_type=std_logic lab=INJ_N}
-N 1000 130 1000 160 {lab=VCAL_HI}
-C {devices/lab_pin.sym} 1000 160 1 0 {name=l13 sig_type=std_logic lab=VCAL_HI}
-N 1000 100 1030 100 {lab=VSS}
-C {devices/lab_pin.sym} 1030 100 0 0 {name=l14 sig_type=std_logic lab=VSS}
-T {VCAL_HI gate, minimum size: on while INJ=0, the plate is driven} 920 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 100 0 0 {name=M4
+spiceprefix=X}
+N 460 -140 420 -140 {}
+C {devices/lab_pin.sym} 420 -140 0 0 {name=l2 sig_type=std_logic lab=VSS}
+N 220 -110 220 -80 {}
+N 220 -80 340 -80 {}
+N 340 -80 460 -80 {}
+N 460 -80 460 -110 {}
+N 340 -80 340 -50 {}
+N 340 -50 280 -50 {}
+T {M3, M4: VCAL_HI gate, minimum size,} 180 -20 0 0 0.2 0.2 {}
+T {on while INJ is low and the plate is driven} 180 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -140 2 1 {name=M6
 L=0.15
 W=0.42
 nf=1
@@ -98,18 +64,10 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-N 1260 130 1260 160 {lab=PLATE}
-C {devices/lab_pin.sym} 1260 160 1 0 {name=l15 sig_type=std_logic lab=PLATE}
-N 1220 100 1190 100 {lab=INJ}
-C {devices/lab_pin.sym} 1190 100 0 1 {name=l16 sig_type=std_logic lab=INJ}
-N 1260 70 1260 40 {lab=VCAL_HI}
-C {devices/lab_pin.sym} 1260 40 3 0 {name=l17 sig_type=std_logic lab=VCAL_HI}
-N 1260 100 1290 100 {lab=VDD}
-C {devices/lab_pin.sym} 1290 100 0 0 {name=l18 sig_type=std_logic lab=VDD}
-T {PMOS half, minimum size: the plate is driven} 1180 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M5
+spiceprefix=X}
+N 620 -140 660 -140 {}
+C {devices/lab_pin.sym} 660 -140 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -140 0 1 {name=M5
 L=0.15
 W=0.42
 nf=1
@@ -121,18 +79,42 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X
-}
-N 1520 70 1520 40 {lab=PLATE}
-C {devices/lab_pin.sym} 1520 40 3 0 {name=l19 sig_type=std_logic lab=PLATE}
-N 1480 100 1450 100 {lab=INJ}
-C {devices/lab_pin.sym} 1450 100 0 1 {name=l20 sig_type=std_logic lab=INJ}
-N 1520 130 1520 160 {lab=VCAL_LO}
-C {devices/lab_pin.sym} 1520 160 1 0 {name=l21 sig_type=std_logic lab=VCAL_LO}
-N 1520 100 1550 100 {lab=VSS}
-C {devices/lab_pin.sym} 1550 100 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {VCAL_LO gate, minimum size: on while INJ=1, the plate is driven} 1440 175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1760 100 0 0 {name=M6
+spiceprefix=X}
+N 860 -140 820 -140 {}
+C {devices/lab_pin.sym} 820 -140 0 0 {name=l4 sig_type=std_logic lab=VSS}
+N 620 -110 620 -80 {}
+N 620 -80 740 -80 {}
+N 740 -80 860 -80 {}
+N 860 -80 860 -110 {}
+N 740 -80 740 -50 {}
+N 740 -50 680 -50 {}
+T {M5, M6: VCAL_LO gate, minimum size, on while INJ} 580 -20 0 0 0.2 0.2 {}
+T {is high. The PMOS half passes VCAL_LO near the rail} 580 0 0 0 0.2 0.2 {}
+N 220 -170 220 -220 {}
+N 220 -220 460 -220 {}
+N 460 -220 620 -220 {}
+N 620 -220 860 -220 {}
+N 860 -220 1040 -220 {}
+N 1040 -220 1120 -220 {}
+N 1120 -220 1200 -220 {}
+N 460 -170 460 -220 {}
+N 620 -170 620 -220 {}
+N 860 -170 860 -220 {}
+C {devices/lab_wire.sym} 960 -220 0 0 {name=l5 sig_type=std_logic lab=PLATE}
+N 100 340 140 340 {}
+N 140 340 740 340 {}
+N 740 340 940 340 {}
+N 940 340 940 -140 {}
+N 940 -140 900 -140 {}
+N 140 340 140 -140 {}
+N 140 -140 180 -140 {}
+N 500 -140 540 -140 {}
+N 540 -140 580 -140 {}
+N 540 -140 540 180 {}
+N 540 180 700 180 {}
+C {devices/lab_wire.sym} 540 100 0 0 {name=l6 sig_type=std_logic lab=INJ_N}
+T {INJ inverter} 780 120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 120 0 1 {name=M1
 L=0.15
 W=0.42
 nf=1
@@ -144,43 +126,60 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-N 1780 130 1780 160 {lab=PLATE}
-C {devices/lab_pin.sym} 1780 160 1 0 {name=l23 sig_type=std_logic lab=PLATE}
-N 1740 100 1710 100 {lab=INJ_N}
-C {devices/lab_pin.sym} 1710 100 0 1 {name=l24 sig_type=std_logic lab=INJ_N}
-N 1780 70 1780 40 {lab=VCAL_LO}
-C {devices/lab_pin.sym} 1780 40 3 0 {name=l25 sig_type=std_logic lab=VCAL_LO}
-N 1780 100 1810 100 {lab=VDD}
-C {devices/lab_pin.sym} 1810 100 0 0 {name=l26 sig_type=std_logic lab=VDD}
-T {PMOS half, minimum size: passes VCAL_LO near the rail} 1700 175 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2020 100 0 0 {name=C2
+spiceprefix=X}
+N 700 120 660 120 {}
+C {devices/lab_pin.sym} 660 120 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 720 240 0 1 {name=M2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+N 700 240 660 240 {}
+C {devices/lab_pin.sym} 660 240 0 0 {name=l8 sig_type=std_logic lab=VSS}
+N 700 90 700 70 {}
+N 700 70 760 70 {}
+N 700 150 700 180 {}
+N 700 180 700 210 {}
+N 740 120 740 240 {}
+N 740 240 740 340 {}
+N 700 270 700 290 {}
+N 700 290 640 290 {}
+T {M1, M2: minimum size} 780 180 0 0 0.2 0.2 {}
+T {Injection capacitor} 1000 -440 0 0 0.4 0.4 {}
+T {C1: Cinj, one MIM unit, top plate on IN,} 1000 -390 0 0 0.2 0.2 {}
+T {so its ratio to Cf and Cth holds} 1000 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -250 0 0 {name=C1 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+N 1040 -280 1040 -320 {}
+N 1040 -320 1160 -320 {}
+C {devices/capa.sym} 1120 -190 0 0 {name=C2
 m=1
 value=0.9f
 footprint=1206
 device="ceramic capacitor"}
-N 2020 70 2020 40 {lab=PLATE}
-C {devices/lab_pin.sym} 2020 40 3 0 {name=l27 sig_type=std_logic lab=PLATE}
-N 2020 130 2020 160 {lab=VSS}
-C {devices/lab_pin.sym} 2020 160 1 0 {name=l28 sig_type=std_logic lab=VSS}
-T {bottom plate, 10% of a unit} 2040 165 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 320 0 0 {name=C3
+N 1120 -160 1120 -140 {}
+C {devices/lab_pin.sym} 1120 -140 0 0 {name=l9 sig_type=std_logic lab=VSS}
+T {C2: bottom plate, 10% of a unit} 1100 -110 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1200 -190 0 0 {name=C3
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-N 200 290 200 260 {lab=PLATE}
-C {devices/lab_pin.sym} 200 260 3 0 {name=l29 sig_type=std_logic lab=PLATE}
-N 200 350 200 380 {lab=VSS}
-C {devices/lab_pin.sym} 200 380 1 0 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 460 320 0 0 {name=C4
+N 1200 -160 1200 -140 {}
+C {devices/lab_pin.sym} 1200 -140 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 540 210 0 0 {name=C4
 m=1
 value=1f
 footprint=1206
 device="ceramic capacitor"}
-N 460 290 460 260 {lab=INJ_N}
-C {devices/lab_pin.sym} 460 260 3 0 {name=l31 sig_type=std_logic lab=INJ_N}
-N 460 350 460 380 {lab=VSS}
-C {devices/lab_pin.sym} 460 380 1 0 {name=l32 sig_type=std_logic lab=VSS}
-T {Wire loads are estimates until layout: 1 fF on PLATE and INJ_N} 0 460 0 0 0.3 0.3 {}
+N 540 240 540 260 {}
+C {devices/lab_pin.sym} 540 260 0 0 {name=l11 sig_type=std_logic lab=VSS}
+T {Wire loads are estimates until layout:} 1000 100 0 0 0.25 0.25 {}
+T {1 fF on PLATE (C3) and on INJ_N (C4)} 1000 130 0 0 0.25 0.25 {}

@@ -15,6 +15,11 @@ trim DAC.
                           piaz_bias <-- IREF, RANGE     |           +----------- piaz_seq <-- AZ, CLK40
 ```
 
+`make` runs the whole channel at typical through one baseline phase and one 10 ke- hit in each
+range, and prints the hit window, the latch decisions, COUNT and a pass or fail for each range.
+[doc/datasheet.md](doc/datasheet.md) describes PIAZ for a user: its pins, its operating cycle, the
+design, its key parameters in both ranges with their sources, and plots of the main curves.
+
 ## Results
 
 Every figure below comes from transistors unless it names the model: the drawn piaz_disc extracted
@@ -89,28 +94,11 @@ Figures printed beside the rows by the same run:
 | model parameters: CSA gain, discharge slope, oscillator frequency at full input, residual offset (model bench) | 34.85 uV/e-, 5.90 mV/ns, 296.1 MHz, -0.92 mV | 28.6 uV/e-, 4.69 mV/ns, 178.7 MHz, -0.58 mV | 41.22 uV/e-, 7.26 mV/ns, 327.3 MHz, -1.56 mV |
 | delay from the charge to the threshold crossing, and its distance from the nearest CLK40 edge (model bench) | 3.94 ns, 12.02 ns | 3.82 ns, 12.03 ns | 3.87 ns, 12.03 ns |
 
-The latch bench (benches/latch.sp) measures the decision time of the latch schematic with its
-inputs held at the corner's VCM. signoff runs no bench that no row uses, so it did not run in CI;
-`signoff sim signoff/piaz.toml latch` on commit 272ddb5 gave these figures, from STROBE rising to
-the decision flag:
-
-| latch input | tt | ss | ff |
-|---|---|---|---|
-| 0.1 mV | 1.00 ns | 1.00 ns (decided the wrong way) | 1.42 ns |
-| 1 mV | 0.83 ns | 0.83 ns | 1.02 ns |
-| 10 mV | 0.69 ns | 0.66 ns | 0.76 ns |
-
-Inside the drawn core the latch decides about five times more slowly (3.48 ns at 45 mV at tt, from
-the model bench's oscillator run), which this schematic bench does not show and which is not yet
-explained.
-
-The ENC estimate adds, in quadrature, the CSA output noise that CAC stores when the input switches
-open and the kT/C of the input nodes and of Caz (with the corner's capacitances) to the .noise
-figure at the latch input. ngspice has no periodic noise analysis, so this is an estimate and is
-labelled as one. The latch hysteresis, 0.8 e- at tt and 5.8 e- at ss, comes from
+The latch's decision time near balance, the transistor S-curve and the plots are in the
+datasheet. The ENC estimate counts the .noise spectrum at the latch input twice, because Caz freezes a sample of it, and adds the kT/C of Caz and the part of the CSA-stored and input kT/C terms that the latch-side auto-zero leaves, each over the signal per electron at the foot of a STROBE rise. ngspice has no periodic noise analysis, so this is an estimate and is labelled as one. The transistor S-curve at tt fitted 162 +- 14 e- against it (datasheet). The latch hysteresis, 0.8 e- at tt and 5.8 e- at ss, comes from
 benches/blocks/disc_hysteresis.sp on the extracted core of commit 2d629ea with the pin at 0.105 V,
-run by hand and not in CI. The block
-benches at the crossings of the ranges are in doc/crossings.md.
+run by hand and not in CI. The block benches at the crossings of the ranges are in
+doc/crossings.md.
 
 ## Commands
 
@@ -128,6 +116,9 @@ every failure is on the pending list in `signoff/pending`.
 | `make layout` | draws piaz_disc in Magic from `layout/piaz_disc.tcl` into `build/layout/` |
 | `make crossings` | runs the block benches at the crossings of the supply, temperature and process ranges and writes `doc/crossings.md` (outside CI) |
 | `make orbit` | reruns the hold bench over a whole orbit at ff with a 2 ns step (outside CI) |
+| `make scurve` | runs the transistor S-curve at tt in the slow range with seeded input noise and fits it (outside CI, about 45 CPU minutes on four cores) |
+| `make plots` | runs the latch bench at tt, ss and ff and writes the datasheet's plots into `doc/plots/` from the run folders of `make test` and `make scurve` (outside CI, needs gnuplot from Debian's gnuplot-nox) |
+| `make schematic-png` | exports the schematics of piaz_csa, piaz_preamp, piaz_latch and piaz_osc as pictures for the datasheet (outside CI, needs xvfb-run from Debian's xvfb) |
 | `signoff sim signoff/piaz.toml BENCH --corner tt` | runs one bench at one corner while you design |
 
 `.ci/run` installs the Debian packages it uses, checks the tools of the machine image and runs
@@ -156,94 +147,26 @@ which CI does not run.
 `.ci/run` on a clean clone of commit 7d72d92, with an empty HOME and pinned to two cores
 (`taskset -c 0,1 .ci/run`), took 4556 s (75.9 minutes) of wall time and 142 CPU minutes (8534 s of
 user time in `make test`), inside CI's 120 minutes and the budget of 150 CPU minutes, though over
-the aim of 30 minutes. It was not run unpinned on all eight cores of this machine; the run before
-the model, the flow and the logic changes (commit ac00287) took 1774 s and 194 CPU minutes on eight
-cores, and 5504 s pinned to two. The two sign-off configurations run at once. The largest parts
-are the race bench, whose channel runs keep the logic as kit transistor netlists (about 8, 11 and
-20 CPU minutes at tt, ss and ff in runs by hand with `signoff sim`), and the 30 dispersion samples.
-The other channel decks, whose logic runs in Icarus, take 30 to 45 CPU s a corner.
+the aim of 30 minutes. On all eight cores of this machine a clean clone of commit 8b2b0f0 (the same
+tree with only this README changed) took 2040 s and 132 CPU minutes, while other simulations used
+up to four cores for part of the time. The two sign-off configurations run at once. The largest
+parts are the race bench, whose channel runs keep the logic as kit transistor netlists (about 8, 11
+and 20 CPU minutes at tt, ss and ff in runs by hand with `signoff sim`), and the 30 dispersion
+samples. The other channel decks, whose logic runs in Icarus, take 30 to 45 CPU s a corner.
 
 ## Design
 
-### Signal path
+The design, the pins and the operating cycle are described in the datasheet, and the logic's edge
+tables in doc/logic.md. The schematics in `xschem/` are the sources, each device with the reason
+for its size beside it.
 
-The sensor collects electrons, so the CSA output rises from a baseline near 0.4 V. The CSA is a
-single-ended folded cascode with an NMOS input device and a feedback capacitor Cf of two MIM unit
-cells in series (about 4.2 fF with the middle node's parasitics). The input branch carries about
-4 uA in the slow range, and RANGE switches in 55 more source units for about 28 uA in the fast
-range. A low-Vt output cascode keeps the fold node's current sources out of triode. A Krummenacher
-pair discharges Cf at IKRUM/2 and compensates up to 5 nA of sensor leakage. IKRUM is 15 nA in the
-slow range and 60 nA in the fast range, switched inside piaz_csa together with the compensation
-mirror, so a range change leaves the loop balanced. In the slow range a second MOS capacitor on the
-compensation node is switched in, so that a large hit moves the compensated baseline less.
+## Unmet rows
 
-The preamplifier couples CSA_OUT through CAC (four unit cells) into a differential pair loaded by
-identical long-channel PMOS units, two diode-connected and one cross-coupled a side, so that the
-cross-coupled share is exactly half and the gain is about 10. RANGE adds a second tail unit in the
-fast range, and piaz_bias triples IPRE there, so the tail carries six times its slow-range 1.5 uA.
-A 10 ke- hit swings the preamplifier output by about 0.6 V, and the tail current sets how fast it
-comes back, which is most of the fast-range ToT after the CSA has returned. Its reference input carries a matching dummy CAC, and the threshold capacitor Cth (one
-unit cell) steps its bottom plate from VSS to VTH after auto-zero. The output offset is stored on
-Caz (five unit cells a side). Cf, Cth, CAC and Cinj are built from one 2 x 2 um cap_mim_m3_1 cell,
-so their ratios hold over the capacitor corners.
-
-The latch is a StrongARM stage with an SR output latch that holds DISC while STROBE is low. In the
-slow range STROBE follows CLK40. In the fast range a CLK40 edge fires a start pulse and sets busy,
-each above decision returns through a current-starved inverter pair as the next strobe, and a below
-decision clears busy. CLK40 starts are blocked while busy. The oscillator's glue logic is kit
-standard cells, while the starved pair, the strobe driver and the start one-shot's delay chain are
-custom transistors.
-
-### Baseline phase and logic
-
-AZ runs once an orbit. piaz_seq synchronises it to CLK40 in its own gated flops, which AZ itself
-reopens, and every action of AZ follows that synchronised edge in order: strobing stops on the next
-falling CLK40 edge, a finished hit loads its count, the logic is reset, and the switches close.
-When AZ falls, piaz_seq opens the input reset switches, four cycles later the latch-side switches,
-one cycle later steps the threshold, and four cycles later releases strobing and the logic
-together, once the threshold step has settled to within 2% at the latch input (84 ns at tt in
-benches/blocks/disc_settle.sp). piaz_tot takes each decision on the next rise of STROBE, after the
-latch has held it through the whole low phase, so a decision that ends after the fall of a
-fixed-width strobe is still counted exactly once. It counts above decisions through one clock gate
-and saturates at 63. HIT is raised in the CLK40 domain for at least one cycle per hit, COUNT is
-loaded into an output register where HIT falls, and a watchdog pulses BUSY_CLR when busy stays set
-with no strobe. doc/logic.md gives the edge tables.
-
-### Threshold setting
-
-The threshold is VTH times the Cth to CAC ratio at the preamplifier input, referred to the input
-through the CSA gain and the shaping at the strobe. On the extracted core the pin is set to 0.105 V
-for 1500 e- at typical, and held at that voltage at every corner. The wiring of the drawn core
-loads the preamplifier, so the threshold is not proportional to VTH. The latch inputs are shielded
-so that every net that switches during a decision couples to LATP and LATN within 0.03 fF of each
-other. An earlier core without the shields needed only 0.055 V, because its unequal couplings
-lowered the threshold, so the pin must be set again whenever the latch rows are redrawn.
-
-### Ports
-
-| port | direction | description |
-|---|---|---|
-| IN | analog in | sensor bump, 100 fF, up to 5 nA of leakage drawn from the node |
-| VDD, VSS | supply | 1.62 to 1.98 V, -30 to 60 C |
-| IREF | analog in | 1 uA into the pin from a source at VDD |
-| VTH | analog in | threshold voltage, 0.105 V for 1500 e- at typical on the extracted core |
-| VCAL_HI, VCAL_LO | analog in | calibration levels of the injection step |
-| INJ | digital in | injection strobe; high steps Cinj down and injects electrons |
-| CLK40 | digital in | 40 MHz clock |
-| AZ | digital in | baseline phase, asynchronous to CLK40, at least 250 ns once an orbit; AZ must fall at least 2 us after the last possible hit. Every action follows the second CLK40 edge that sees AZ high. A hit whose below decision was taken by then loads its count; a hit still running is dropped (HIT falls at the logic reset and COUNT reads 0) |
-| RANGE | digital in | 0 slow (strobed by CLK40, IKRUM 15 nA), 1 fast (local oscillator, IKRUM 60 nA) |
-| HIT | digital out | slow range: rises at the second CLK40 edge after the strobe of the first above decision and falls at the second edge after the strobe of the first below one. Fast range: rises at the first CLK40 edge after the start pulse of the first above decision (the second if that decision ended after the start pulse's fall) and falls at the edge after the start pulse that follows the burst |
-| COUNT[5:0] | digital out | above decisions of the last hit, saturating at 63, loaded where HIT falls and valid from 2 ns after that edge for at least one CLK40 period, until the next load or the logic reset after a baseline phase |
-| DISC, STROBE | test out | latch decision and strobe |
-
-### What is not built yet
-
-The S-curve fit and its transistor run and the datasheet are not built yet. The power row misses
-with the drawn core, the model's slow-range INL (a stretch row) misses at ff, and the loop frequency
-missed at one crossing. At ss no arrival of a 4 ke- charge brings a start-pulse decision within
-0.5 ns of the pulse's fall (race_at_fall), and the flow does not check the hold path from STROBE to
-CLK40.
-Each stands in `signoff/pending` with its figure and reason, and each failure has a note in
+The power row misses with the drawn core, the model's slow-range INL (a stretch row) misses at ff,
+and the loop frequency missed at one crossing of the ranges. At ss no arrival of a 4 ke- charge
+brings a start-pulse decision within 0.5 ns of the pulse's fall (race_at_fall), and the flow does
+not check the hold path from STROBE to CLK40. Each stands in `signoff/pending` with its figure and
+reason, beside the open findings of the design review, and each failure has a note in
 `doc/failures/`.
 
 ## Layout of the repository
@@ -256,8 +179,8 @@ Each stands in `signoff/pending` with its figure and reason, and each failure ha
 | `rtl/` | piaz_seq (baseline sequencer) and piaz_tot (ToT counter and hit flag) |
 | `model/` | the real-number SystemVerilog model of the channel around the RTL |
 | `flow/` | the OpenROAD flow script, its configuration and constraints |
-| `scripts/` | Yosys synthesis, the SPICE pin mapper, the Tcl measurements, the model bench, the crossings report and the layout picture |
+| `scripts/` | Yosys synthesis, the SPICE pin mapper, the Tcl measurements (ENC, ToT edges, channel windows, S-curve fit), the model bench, the crossings report, the netlist comparison, the datasheet plots and the layout picture |
 | `benches/` | the sign-off decks, one per bench, and their shared includes |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites, the logic testbench and the planted faults; inputs written by the project in `tests/cases/` |
-| `doc/` | the design review table, the crossings, the logic notes, the layout picture and notes on design failures |
+| `doc/` | the datasheet with its plots and schematic pictures (`doc/plots/`), the design review table, the crossings, the logic notes, the layout picture and notes on design failures |
