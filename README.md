@@ -73,7 +73,7 @@ Magic's full rules, matches its schematic in netgen (163 devices, 17 ports), hol
 extracted wiring and measures 39.8 x 117.3 um (4707 um2 by signoff's area figure). Its planted layout fault is caught by
 LVS. The planted faults of `signoff/piaz.toml` are caught too: the single Cf unit by the
 detect_2000e row, the IOSC unit drawn twice as long in piaz_bias (which moves the model's extracted
-oscillator frequency at tt from 295.2 to 247.8 MHz) by the osc_frequency row, and the counter that
+oscillator frequency at tt from 296.1 to 248.6 MHz) by the osc_frequency row, and the counter that
 wraps past 63 by the logic bench. The picture
 below is written by scripts/layout_png.py (`make layout-png`) from the GDS that `make layout` builds.
 

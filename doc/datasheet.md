@@ -5,8 +5,8 @@ integrates the charge of a 100 fF sensor in a charge-sensitive amplifier (CSA) w
 feedback and measures the time over threshold (ToT) of the CSA pulse as a 6-bit count. A clocked
 regenerative latch compares the auto-zeroed preamplifier output with the threshold. In the slow
 range the 40 MHz bunch clock strobes the latch, so one count is 25 ns. In the fast range the latch
-runs as its own oscillator while the signal is above threshold, so one count is one loop period of
-3.1 to 6.2 ns. The threshold is a capacitor ratio times the VTH pin, and the discriminator offset
+runs as its own oscillator while the signal is above threshold, so one count is one loop period, 3.3
+to 6.1 ns over the corners. The threshold is a capacitor ratio times the VTH pin, and the discriminator offset
 is stored on MIM capacitors during a baseline phase once an orbit, so the channel has no trim DAC.
 
 ```
@@ -20,7 +20,7 @@ is stored on MIM capacitors during a baseline phase once an orbit, so the channe
 
 | pin | type | level | timing and use |
 |---|---|---|---|
-| IN | analog in | CSA input near 0.4 V | sensor bump: 100 fF, leakage up to 5 nA drawn from the node |
+| IN | analog in | set by the CSA's input device | sensor bump: 100 fF, leakage up to 5 nA drawn from the node |
 | VDD, VSS | supply | 1.62 to 1.98 V | -30 to 60 C |
 | IREF | analog in | 1 uA into the pin | from a source at VDD; every bias current is a copy of it |
 | VTH | analog in | 0.105 V for 1500 e- at typical | ground-referred, held at one voltage over the corners |
@@ -31,7 +31,7 @@ is stored on MIM capacitors during a baseline phase once an orbit, so the channe
 | RANGE | digital in | CMOS, VDD | 0 slow range (IKRUM 15 nA, strobed by CLK40), 1 fast range (IKRUM 60 nA, local oscillator); changed only outside data taking |
 | HIT | digital out | CMOS, VDD | CLK40-aligned hit flag, high at least one CLK40 period a hit |
 | COUNT[5:0] | digital out | CMOS, VDD | above decisions of the last hit, saturating at 63, loaded where HIT falls |
-| DISC, STROBE | test out | CMOS, VDD | latch decision and strobe, lightly loaded (3.1 and 1.6 fF) |
+| DISC, STROBE | test out | CMOS, VDD | latch decision and strobe; the counter's inputs load them with 3.1 and 1.6 fF, so probe them lightly |
 
 ## Operation
 
@@ -72,8 +72,8 @@ after the threshold step, once it has settled at the latch input.
 
 ### Range
 
-RANGE may change only outside data taking. Run one baseline phase after a change, and let one whole
-orbit pass before the next one.
+RANGE may change only outside data taking, and one whole orbit must pass between a change and the
+next baseline phase.
 
 ## Design
 
@@ -94,8 +94,9 @@ identical long-channel PMOS units, two diode-connected and one cross-coupled a s
 cross-coupled share is exactly half and the gain is about 10. RANGE adds a second tail unit in the
 fast range, and piaz_bias triples IPRE there, so the tail carries six times its slow-range 1.5 uA.
 A 10 ke- hit swings the preamplifier output by about 0.6 V, and the tail current sets how fast it
-comes back, which is most of the fast-range ToT after the CSA has returned. Its reference input carries a matching dummy CAC, and the threshold capacitor Cth (one
-unit cell) steps its bottom plate from VSS to VTH after auto-zero. The output offset is stored on
+comes back, which is most of the fast-range ToT after the CSA has returned. Its reference input
+carries a matching dummy CAC, and the threshold capacitor Cth (one unit cell) steps its bottom
+plate from VSS to VTH after auto-zero. The output offset is stored on
 Caz (five unit cells a side). Cf, Cth, CAC and Cinj are built from one 2 x 2 um cap_mim_m3_1 cell,
 so their ratios hold over the capacitor corners.
 
@@ -131,8 +132,8 @@ lowered the threshold, so the pin must be set again whenever the latch rows are 
 ## Key parameters
 
 Conditions: 100 fF sensor, the VTH pin at 0.105 V, IREF 1 uA. The corners are those of the
-sign-off: tt (typical devices, 1.8 V, 27 C), ss (slow devices, 1.62 V, -30 C) and ff (fast devices,
-1.98 V, 60 C), with the MIM and resistor corners moved with them. Each figure names its source:
+sign-off: tt (typical devices, 1.8 V, 27 C), ss (slow devices, 1.62 V, -30 C, resistors and MIM
+capacitors high) and ff (fast devices, 1.98 V, 60 C, resistors and MIM capacitors low). Each figure names its source:
 **X** is the transistor-level channel with the discriminator core extracted from its layout
 (capacitance only) and the other blocks as schematics, **S** a block schematic alone, **M** the
 real-number model with its parameters taken from block runs at the same corner. Unless a row says
@@ -159,11 +160,11 @@ named in brackets.
 | threshold shift with 5 nA leakage | bisection step 3.9 e- | 23.4 | 89.8 | 89.8 | e- | at most 100 (stretch) | X (leakage) |
 | supply power, no hits | tt, slow range, 40 MHz | | 33.39 | | uW | at most 32 | X (power, logic as kit transistors) |
 | supply power, no hits | tt, fast range | | 142.5 | | uW | | X (power) |
-| CSA phase margin | slow and fast range | 80.1 | 80.1 | 82.0 | deg | at least 60 | X (stability) |
+| CSA phase margin | | 80.1 | 80.1 | 82.0 | deg | at least 60 | X (stability) |
 | Krummenacher loop phase margin | | 64.1 | 67.9 | 71.9 | deg | at least 60 | X (stability) |
 | start-up to a settled baseline | | 50.0 | 56.7 | 65.6 | us | at most 80 | X (startup) |
-| threshold droop over one orbit | ff | | | 1.4 | e- | at most 50 | X (hold) |
-| CSA gain | 10 ke- | 28.6 | 34.85 | 41.22 | uV/e- | | S (model) |
+| threshold droop over one orbit | ff | | | 1.4 | e- | at most 50 (the project's) | X (hold) |
+| CSA gain | fast range, 10 ke- | 28.6 | 34.85 | 41.22 | uV/e- | | S (model) |
 | CSA discharge slope, fast range | | 4.69 | 5.90 | 7.26 | mV/ns | | S (model) |
 | residual offset after auto-zero | at the latch input | -1.56 | -0.92 | -0.58 | mV | | X (model) |
 | latch decision time | 1 mV at the latch input | 0.83 | 0.83 | 1.02 | ns | | S (latch, outside CI) |
@@ -214,10 +215,17 @@ strobe, its estimate was 142.8 e- at tt, and the same S-curve fitted 195.5 +- 16
 
 At the crossings of the ranges outside the sign-off corners (doc/crossings.md) the corrected noise
 bench, run by hand with `signoff sim signoff/crossings/piaz.toml noise` on the same tree, gave
-198.8 e- (ss, 1.62 V, 60 C), 163.5 e- (ss, 1.98 V, -30 C), 192.5 e- (ff, 1.62 V, 60 C), 210.8 e-
-(ff, 1.98 V, 60 C, resistors and capacitors high) and 152.0 e- (ss, 1.62 V, -30 C, resistors and
-capacitors low), all within the limit of 220 e-. The ENC figures in doc/crossings.md itself are
-from the estimate before that correction.
+these figures, all within the limit of 220 e-:
+
+| crossing | devices | supply | temperature | resistors and capacitors | ENC estimate |
+|---|---|---|---|---|---|
+| ss_hot | ss | 1.62 V | 60 C | high | 198.8 e- |
+| ss_cold_high | ss | 1.98 V | -30 C | high | 163.5 e- |
+| ff_hot_low | ff | 1.62 V | 60 C | low | 192.5 e- |
+| ff_passives_high | ff | 1.98 V | 60 C | high | 210.8 e- |
+| ss_passives_low | ss | 1.62 V | -30 C | low | 152.0 e- |
+
+The ENC figures in doc/crossings.md itself are from the estimate before that correction.
 
 ![S-curve at tt](plots/scurve.png)
 
