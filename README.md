@@ -27,7 +27,7 @@ from its layout (capacitance only), piaz_csa, piaz_bias and piaz_inj as xschem s
 junction areas and estimated internal wire loads, and the logic as the kit's transistor netlists in
 the power bench and the race bench's channel runs and in Icarus through d_cosim in the other channel
 decks.
-The figures are from the `.ci/run` of commit 7d72d92 on a clean clone pinned to two cores (see
+The figures are from the `.ci/run` of commit 3937883 on a clean clone pinned to two cores (see
 Commands), which ran every bench of `signoff/piaz.toml` at tt, ss and ff. Rows that the
 configuration judges at one corner give that figure. Each row names its bench in `benches/`. Rows
 marked as the project's are not in the specification's locked limits.
@@ -41,13 +41,13 @@ marked as the project's are not in the specification's locked limits.
 | function_fast_short (race, 4 ke- aimed at the fall of its start pulse, every channel run on transistor logic), project's | pass | pass | pass | pass | met |
 | race_at_fall (race), distance of that decision from the pulse's fall, project's | at most 0.5 ns | 0.077 | 6.95 | 0.073 | unmet at ss, pending |
 | function_fast_edge (channel_fast_edge, 3 and 20 ke-), project's | pass | pass | pass | pass | met |
-| enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 142.8 | 130.6 | 161.1 | met |
-| dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 90.0 | | | met |
+| enc (noise), estimate from .noise plus sampled terms | at most 220 e- rms | 182.8 | 167.5 | 194.5 | met |
+| dispersion (dispersion), sigma of 30 samples at tt | at most 150 e- | 85.7 | | | met |
 | tot_fast (fast), charge in time | at most 90 ns | 86.47 | 78.69 | 85.55 | met |
 | osc_frequency (fast) | 160 to 320 MHz | 282.5 | 164.3 | 306.8 | met |
 | power (power) | at most 32 uW | 33.39 | | | unmet, pending |
 | csa_stability (stability) | at least 60 deg | 80.1 | 81.1 | 82.0 | met |
-| krummenacher_stability (stability) | at least 60 deg | 67.9 | 71.9 | 64.1 | met |
+| krummenacher_stability (stability) | at least 60 deg | 67.9 | 71.9 | 64.0 | met |
 | startup (startup) | at most 80 us | 56.7 | 65.6 | 50.0 | met |
 | model_agreement (model), fast-range count for 10 ke-, model against transistors | at most 2 counts | 1 (18, 17) | 0 (9, 9) | 1 (20, 19) | met |
 | logic_bench (logic), self-checking bench around the model | 0 failures | 0 | | | met |
@@ -60,7 +60,7 @@ marked as the project's are not in the specification's locked limits.
 | hold (hold), over one orbit, project's, judged at ff | at most 50 e- | | | 1.4 | met |
 | late_hit_shift (late_hit), project's | at most 50 e- | 27.7 | 31.9 | 21.6 | met |
 | late_hit_false_hits (late_hit), project's | 0 | 0 | 0 | 0 | met |
-| range_drift (range), project's | at most 40 e- | 11.7 | 20.2 | 5.3 | met |
+| range_drift (range), project's | at most 40 e- | 12.2 | 20.4 | 5.1 | met |
 | range_false_hits (range), project's | 0 runs | 0 | 0 | 0 | met |
 
 The fast-range ToT came under its limit at ff when the counter's inputs became lighter (DISC
@@ -84,9 +84,9 @@ Figures printed beside the rows by the same run:
 | figure | tt | ss | ff |
 |---|---|---|---|
 | threshold with VTH at 0.105 V (threshold bench) | 1516 e- | 1641 e- | 1297 e- |
-| threshold before compensation, mean and sigma of 30 samples (dispersion bench, stored offset added back) | 1538 e-, 608 e- | | |
-| ENC from .noise alone, slow range (noise bench) | 78 e- | 74 e- | 98 e- |
-| ENC estimate in the fast range (noise bench) | 175 e- | 158 e- | 193 e- |
+| threshold before compensation, mean and sigma of 30 samples (dispersion bench, stored offset added back) | 1544 e-, 610 e- | | |
+| ENC from .noise alone, slow range (noise bench) | 124 e- | 112 e- | 134 e- |
+| ENC estimate in the fast range (noise bench) | 205 e- | 191 e- | 218 e- |
 | CSA_OUT undershoot after 10 ke-, slow and fast range (stability bench) | 4.3, 10.7 mV | 3.4, 9.3 mV | 5.6, 12.1 mV |
 | fast-range count for 10 ke-, lowest and highest over the arrival sweep (fast bench) | 14 to 22 | 7 to 12 | 16 to 24 |
 | count for 10 ke-, slow and fast range (channel, channel_fast) | 11, 21 | 12, 11 | 11, 23 |
@@ -94,7 +94,10 @@ Figures printed beside the rows by the same run:
 | model parameters: CSA gain, discharge slope, oscillator frequency at full input, residual offset (model bench) | 34.85 uV/e-, 5.90 mV/ns, 296.1 MHz, -0.92 mV | 28.6 uV/e-, 4.69 mV/ns, 178.7 MHz, -0.58 mV | 41.22 uV/e-, 7.26 mV/ns, 327.3 MHz, -1.56 mV |
 | delay from the charge to the threshold crossing, and its distance from the nearest CLK40 edge (model bench) | 3.94 ns, 12.02 ns | 3.82 ns, 12.03 ns | 3.87 ns, 12.03 ns |
 
-The latch's decision time near balance, the transistor S-curve and the plots are in the
+The dispersion sigma was 90.0 e- before piaz_bias and piaz_inj were redrawn. Their netlists are
+the same circuit with the devices listed in another order, so the fixed-seed mismatch run gives
+each device another draw; the range_drift and stability figures moved in their last digits for
+the same reason. The latch's decision time near balance, the transistor S-curve and the plots are in the
 datasheet. The ENC estimate counts the .noise spectrum at the latch input twice, because Caz freezes a sample of it, and adds the kT/C of Caz and the part of the CSA-stored and input kT/C terms that the latch-side auto-zero leaves, each over the signal per electron at the foot of a STROBE rise. ngspice has no periodic noise analysis, so this is an estimate and is labelled as one. The transistor S-curve at tt fitted 162 +- 14 e- against it (datasheet). The latch hysteresis, 0.8 e- at tt and 5.8 e- at ss, comes from
 benches/blocks/disc_hysteresis.sp on the extracted core of commit 2d629ea with the pin at 0.105 V,
 run by hand and not in CI. The block benches at the crossings of the ranges are in
@@ -144,15 +147,18 @@ in a note beside it. `signoff/piaz_disc.toml` signs off the drawn core alone, ex
 `signoff/demo/` and `signoff/crossings/` hold the configurations behind `make` and `make crossings`,
 which CI does not run.
 
-`.ci/run` on a clean clone of commit 7d72d92, with an empty HOME and pinned to two cores
-(`taskset -c 0,1 .ci/run`), took 4556 s (75.9 minutes) of wall time and 142 CPU minutes (8534 s of
+`.ci/run` on a clean clone of commit 3937883, with an empty HOME and pinned to two cores
+(`taskset -c 0,1 .ci/run`), took 3329 s (55.5 minutes) of wall time and 104 CPU minutes (6237 s of
 user time in `make test`), inside CI's 120 minutes and the budget of 150 CPU minutes, though over
-the aim of 30 minutes. On all eight cores of this machine a clean clone of commit 8b2b0f0 (the same
-tree with only this README changed) took 2040 s and 132 CPU minutes, while other simulations used
-up to four cores for part of the time. The two sign-off configurations run at once. The largest
-parts are the race bench, whose channel runs keep the logic as kit transistor netlists (about 8, 11
-and 20 CPU minutes at tt, ss and ff in runs by hand with `signoff sim`), and the 30 dispersion
-samples. The other channel decks, whose logic runs in Icarus, take 30 to 45 CPU s a corner.
+the aim of 30 minutes. The same pinned run of commit 7d72d92 had taken 4556 s and 142 CPU minutes;
+nothing else ran on cores 0 and 1 during either run, and the difference was not traced to one
+bench. On all eight cores of this machine a clean clone of commit 8b2b0f0 (the tree of 7d72d92
+with only this README changed) took 2040 s and 132 CPU minutes, while other simulations used up
+to four cores for part of the time; commit 3937883 was not run unpinned. The two sign-off
+configurations run at once. The largest parts are the race bench, whose channel runs keep the
+logic as kit transistor netlists (about 8, 11 and 20 CPU minutes at tt, ss and ff in runs by hand
+with `signoff sim`), and the 30 dispersion samples. The other channel decks, whose logic runs in
+Icarus, take 30 to 45 CPU s a corner.
 
 ## Design
 

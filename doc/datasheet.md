@@ -137,15 +137,15 @@ capacitors high) and ff (fast devices, 1.98 V, 60 C, resistors and MIM capacitor
 **X** is the transistor-level channel with the discriminator core extracted from its layout
 (capacitance only) and the other blocks as schematics, **S** a block schematic alone, **M** the
 real-number model with its parameters taken from block runs at the same corner. Unless a row says
-otherwise, the figures come from `.ci/run` of commit {CI_COMMIT} (see README), each from the bench
+otherwise, the figures come from `.ci/run` of commit 3937883 (see README), each from the bench
 named in brackets.
 
 | parameter | conditions | min | typ | max | unit | limit | source (bench) |
 |---|---|---|---|---|---|---|---|
 | threshold after auto-zero | slow range | 1297 | 1516 | 1641 | e- | 2000 e- detected, 1000 e- not | X (threshold) |
-| threshold before auto-zero | tt, mean of 30 mismatch samples, stored offset added back | | 1538 | | e- | | X (dispersion) |
-| threshold dispersion after auto-zero | tt, sigma of 30 samples | | 90.0 | | e- | at most 150 | X (dispersion) |
-| threshold dispersion before auto-zero | tt, sigma of the same samples | | 608 | | e- | | X (dispersion) |
+| threshold before auto-zero | tt, mean of 30 mismatch samples, stored offset added back | | 1544 | | e- | | X (dispersion) |
+| threshold dispersion after auto-zero | tt, sigma of 30 samples | | 85.7 | | e- | at most 150 | X (dispersion) |
+| threshold dispersion before auto-zero | tt, sigma of the same samples | | 610 | | e- | | X (dispersion) |
 | ENC, slow range | estimate: .noise plus sampled terms | 167.5 | 182.8 | 194.5 | e- rms | at most 220 | X (noise) |
 | ENC before auto-zero, slow range | .noise alone | 111.8 | 124.3 | 133.8 | e- rms | | X (noise) |
 | ENC, fast range | estimate | 191.4 | 205.4 | 217.8 | e- rms | | X (noise) |
@@ -161,7 +161,7 @@ named in brackets.
 | supply power, no hits | tt, slow range, 40 MHz | | 33.39 | | uW | at most 32 | X (power, logic as kit transistors) |
 | supply power, no hits | tt, fast range | | 142.5 | | uW | | X (power) |
 | CSA phase margin | | 80.1 | 80.1 | 82.0 | deg | at least 60 | X (stability) |
-| Krummenacher loop phase margin | | 64.1 | 67.9 | 71.9 | deg | at least 60 | X (stability) |
+| Krummenacher loop phase margin | | 64.0 | 67.9 | 71.9 | deg | at least 60 | X (stability) |
 | start-up to a settled baseline | | 50.0 | 56.7 | 65.6 | us | at most 80 | X (startup) |
 | threshold droop over one orbit | ff | | | 1.4 | e- | at most 50 (the project's) | X (hold) |
 | CSA gain | fast range, 10 ke- | 28.6 | 34.85 | 41.22 | uV/e- | | S (model) |
@@ -209,7 +209,7 @@ estimate of 182.8 e- (ratio 0.88 +- 0.08). The noise at the latch input at the d
 measured over the same runs, was 182.7 +- 6.8 e-, so the estimate's terms hold. The fitted width
 is narrower because a hit near threshold can be taken at any of two or three strobes, whose noise
 is 0.96 correlated, and that also lowers the fitted threshold by about 20 e-. The run took 2214 CPU
-seconds on four cores, on the tree of commit {CI_COMMIT}. Before the noise bench read its signal at the
+seconds on four cores, on the tree of commit 3937883. Before the noise bench read its signal at the
 strobe, its estimate was 142.8 e- at tt, and the same S-curve fitted 195.5 +- 16.5 e- against it
 (doc/failures/enc-estimate-at-strobe.md).
 
