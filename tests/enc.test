@@ -135,7 +135,7 @@ proc run_post {folder} {
     set code [catch {exec [info nameofexecutable] $::post 2>@1} output]
     unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_TEMP)
     set figures [dict create]
-    foreach name {enc_e enc_raw_e enc_fast_e} {
+    foreach name {enc_e enc_raw_e enc_fast_e residue_fraction} {
         if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
             dict set figures $name $value
         }
@@ -168,6 +168,14 @@ test enc-4.2 {post keeps the raw figure to .noise alone} -match near -body {
 test enc-4.3 {post estimates the fast range from its own files} -match near -body {
     figure {} enc_fast_e
 } -result 74.8073
+
+test enc-4.3a {post prints the slow range's r for the S-curve} -match near -body {
+    figure {} residue_fraction
+} -result 0.25
+
+test enc-4.3b {post prints r twice as large when the step leaves twice as much} -match near -body {
+    figure {0 residue enc_residue_double.txt} residue_fraction
+} -result 0.5
 
 test enc-4.4 {post catches a Caz capacitance off by a factor of 2} -match near -body {
     figure {0 caps enc_caps_half.txt} enc_e

@@ -76,12 +76,12 @@ proc range_enc {folder range kt} {
         $range $stored_csa_e $input_ktc_e $fraction $residue_e]
     puts [format "range %d: .noise %.1f e- at the decision, %.1f e- frozen on Caz, Caz kT/C %.1f e-, residue %.1f e-, total %.1f e-" \
         $range $spectrum_e $spectrum_e $caz_ktc_e $residue_e $total_e]
-    return [list $spectrum_e $total_e]
+    return [list $spectrum_e $total_e $fraction]
 }
 
 puts "noise: corner $corner, $celsius C"
 if {[catch {
-    lassign [range_enc $folder 0 $kt] slow_raw slow_total
+    lassign [range_enc $folder 0 $kt] slow_raw slow_total slow_fraction
     lassign [range_enc $folder 1 $kt] fast_raw fast_total
 } message]} {
     puts stderr $message
@@ -90,4 +90,5 @@ if {[catch {
 puts "noise: estimate from .noise plus the sampled terms, not a periodic noise analysis"
 puts [format "enc_e = %.4g" $slow_total]
 puts [format "enc_raw_e = %.4g" $slow_raw]
+puts [format "residue_fraction = %.6g" $slow_fraction]
 puts [format "enc_fast_e = %.4g" $fast_total]

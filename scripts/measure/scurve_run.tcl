@@ -404,10 +404,11 @@ if {[catch {
     if {![regexp -line {^enc_e = (\S+)$} $post_output -> enc_e] || ![string is double -strict $enc_e]} {
         error "the noise bench printed no enc_e"
     }
+    if {![regexp -line {^residue_fraction = (\S+)$} $post_output -> fraction] || ![string is double -strict $fraction]} {
+        error "the noise bench printed no residue_fraction"
+    }
     lassign [line_numbers [file join $folder noise noise_signal_0]] latch_per_e latch_strobe
-    lassign [line_numbers [file join $folder noise noise_stored_0]] csa_per_e input_per_e
-    lassign [line_numbers [file join $folder noise noise_residue_0]] input_step latch_step
-    set fraction [expr {$latch_step / $input_step * $input_per_e / $latch_per_e}]
+    lassign [line_numbers [file join $folder noise noise_stored_0]] csa_per_e
 
     # Take the threshold from the threshold bench's log
     set handle [open [file join $folder threshold threshold.log] r]
