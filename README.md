@@ -154,7 +154,9 @@ the aim of 30 minutes. The same pinned run of commit 7d72d92 had taken 4556 s an
 nothing else ran on cores 0 and 1 during either run, and the difference was not traced to one
 bench. On all eight cores of this machine a clean clone of commit 8b2b0f0 (the tree of 7d72d92
 with only this README changed) took 2040 s and 132 CPU minutes, while other simulations used up
-to four cores for part of the time; commit 3937883 was not run unpinned. The two sign-off
+to four cores for part of the time. Commit e17f35f (3937883 with the noise post printing the
+residue fraction that the S-curve reads) passed `.ci/run` unpinned on eight cores in 1382 s and
+100 CPU minutes with the same figures, while `make` ran beside it for 40 s; it was not run pinned. The two sign-off
 configurations run at once. The largest parts are the race bench, whose channel runs keep the
 logic as kit transistor netlists (about 8, 11 and 20 CPU minutes at tt, ss and ff in runs by hand
 with `signoff sim`), and the 30 dispersion samples. The other channel decks, whose logic runs in
