@@ -670,3 +670,9 @@ while they were redrawn.
      - The notes are corrected. The two wire loads are not added, because the redrawn netlists
        had to stay the same circuit.
      - read in the schematics
+   * - H5
+     - The datasheet omitted that fast-range detection depends on the CLK40 phase of arrival, the
+       raised threshold after a large hit, power-up, and that 20 mV injects over 1 ke-.
+     - serious
+     - Stated in the datasheet.
+     - none here, a document change

@@ -19,8 +19,8 @@ cw_rst_n RST_N VSS 4f
 * Start the simulation in the baseline state
 * The sequencer has no asynchronous reset, because AZ acts only through its
 * synchronised edge, so its flops come out of the operating point in any
-* state. The first AZ sets this state after six CLK40 edges. Starting from it
-* keeps the operating point of the floating switch nodes as the baseline
-* phase sets them.
+* state. This starts the channel in the state that the power-up procedure of
+* the datasheet (Baseline phase) leaves, with the switches closed and the
+* storage nodes at VCM.
 .ic v(AZ_IN)={vdd} v(AZ_LAT)={vdd} v(TH_EN)=0 v(STROBE_EN)=0 v(RST_N)=0
 .ends piaz_pixel

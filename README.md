@@ -34,8 +34,8 @@ marked as the project's are not in the specification's locked limits.
 
 | row (bench) | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| detect_2000e_typical, detect_2000e (threshold) | at least 1 hit | 1 | 1 | 1 | met |
-| reject_1000e_typical, reject_1000e (threshold) | at most 0 hits | 0 | 0 | 0 | met |
+| detect_2000e_typical, detect_2000e (threshold, slow range) | at least 1 hit | 1 | 1 | 1 | met |
+| reject_1000e_typical, reject_1000e (threshold, slow range) | at most 0 hits | 0 | 0 | 0 | met |
 | function_typical, function (channel, slow range) | pass | pass | pass | pass | met |
 | function_fast_typical, function_fast (channel_fast, 10 ke-), project's | pass | pass | pass | pass | met |
 | function_fast_short (race, 4 ke- aimed at the fall of its start pulse, every channel run on transistor logic), project's | pass | pass | pass | pass | met |

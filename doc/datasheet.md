@@ -24,7 +24,7 @@ is stored on MIM capacitors during a baseline phase once an orbit, so the channe
 | VDD, VSS | supply | 1.62 to 1.98 V | -30 to 60 C |
 | IREF | analog in | 1 uA into the pin | from a source at VDD; every bias current is a copy of it |
 | VTH | analog in | 0.105 V for 1500 e- at typical | ground-referred, held at one voltage over the corners |
-| VCAL_HI, VCAL_LO | analog in | 0 to VDD | calibration step: 20 mV of VCAL_HI minus VCAL_LO injects about 1 ke- through Cinj (8 fF) |
+| VCAL_HI, VCAL_LO | analog in | 0 to VDD | calibration step through Cinj, one 2 x 2 um cap_mim_m3_1 cell (8 fF of area capacitance plus its perimeter, following the capacitor corner), so 20 mV of VCAL_HI minus VCAL_LO injects more than 1 ke- at typical. Calibrate it against a known charge. |
 | INJ | digital in | CMOS, VDD | rising edge steps Cinj down and injects electrons |
 | CLK40 | digital in | CMOS, VDD | 40 MHz, 50% duty cycle |
 | AZ | digital in | CMOS, VDD | baseline phase, asynchronous to CLK40, high for at least 250 ns once an orbit |
@@ -50,6 +50,10 @@ CLK40 edge after the start pulse of the first above decision (the second edge if
 ended after the start pulse fell) and falls at the edge after the start pulse that follows the
 burst.
 
+After a large hit the CSA baseline undershoots while the Krummenacher loop recovers, so the
+threshold stands higher for a few microseconds. At ss a 2000 e- hit 1 us after a 20 ke- hit is not
+detected.
+
 COUNT is loaded where HIT falls. It is valid from 2 ns after that CLK40 edge for at least one CLK40
 period, and stays until the next load or until the logic reset of the next baseline phase. Sample
 COUNT on the CLK40 edge after HIT falls.
@@ -69,6 +73,11 @@ fixed order:
 When AZ falls, the input switches open two CLK40 edges later, the latch-side switches four edges
 after that, the threshold steps one edge later, and strobing and the logic are released four edges
 after the threshold step, once it has settled at the latch input.
+
+After power-up the sequencer can hold the switches open, and the storage nodes then lie far below
+VCM. The first baseline phases do not restore them. From that state a 10 ke- hit was not detected
+after one or two baseline phases of 300 ns at tt and ss. After power-up, repeat the baseline phase
+until a calibration injection gives a hit, and only then take data.
 
 ### Range
 
@@ -123,11 +132,15 @@ doc/logic.md gives the edge tables.
 
 The threshold is VTH times the Cth to CAC ratio at the preamplifier input, referred to the input
 through the CSA gain and the shaping at the strobe. On the extracted core the pin is set to 0.105 V
-for 1500 e- at typical, and held at that voltage at every corner. The wiring of the drawn core
-loads the preamplifier, so the threshold is not proportional to VTH. The latch inputs are shielded
-so that every net that switches during a decision couples to LATP and LATN within 0.03 fF of each
-other. An earlier core without the shields needed only 0.055 V, because its unequal couplings
-lowered the threshold, so the pin must be set again whenever the latch rows are redrawn.
+for 1500 e- at typical, and held at that voltage at every corner. In the fast range the idle latch
+decides only in the start pulse of each rising CLK40 edge, so the threshold depends on when the
+charge arrives in the CLK40 cycle. At ss and ff, 2000 e- arriving 12.5 to 21.9 ns after a rising
+CLK40 edge is not detected in the fast range. Set the CLK40 phase so that in-time charge arrives
+less than 12.5 ns after a rising edge. The wiring of the drawn core loads the preamplifier, so the
+threshold is not proportional to VTH. The latch inputs are shielded so that every net that switches
+during a decision couples to LATP and LATN within 0.03 fF of each other. An earlier core without the
+shields needed only 0.055 V, because its unequal couplings lowered the threshold, so the pin must be
+set again whenever the latch rows are redrawn.
 
 ## Key parameters
 
@@ -142,7 +155,7 @@ named in brackets.
 
 | parameter | conditions | min | typ | max | unit | limit | source (bench) |
 |---|---|---|---|---|---|---|---|
-| threshold after auto-zero | slow range | 1297 | 1516 | 1641 | e- | 2000 e- detected, 1000 e- not | X (threshold) |
+| threshold after auto-zero | slow range only, for the fast range see Threshold setting | 1297 | 1516 | 1641 | e- | 2000 e- detected, 1000 e- not | X (threshold) |
 | threshold before auto-zero | tt, mean of 30 mismatch samples, stored offset added back | | 1544 | | e- | | X (dispersion) |
 | threshold dispersion after auto-zero | tt, sigma of 30 samples | | 85.7 | | e- | at most 150 | X (dispersion) |
 | threshold dispersion before auto-zero | tt, sigma of the same samples | | 610 | | e- | | X (dispersion) |

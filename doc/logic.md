@@ -38,8 +38,8 @@ recovery and removal checks a half period each. STROBE is low whenever RST_N cha
 sequencer's clock gate stops its clock until AZ rises again.
 
 The sequencer has no asynchronous reset. Its flops are set by the first AZ, and
-spice/piaz_pixel.spice starts the transistor netlists in the state that a baseline phase leaves
-(AZ_IN and AZ_LAT high, TH_EN, STROBE_EN and RST_N low).
+spice/piaz_pixel.spice starts the transistor netlists in the state that the power-up procedure of
+the datasheet leaves (AZ_IN and AZ_LAT high, TH_EN, STROBE_EN and RST_N low).
 
 ## Decision capture
 
