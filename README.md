@@ -156,8 +156,11 @@ bench. On all eight cores of this machine a clean clone of commit 8b2b0f0 (the t
 with only this README changed) took 2040 s and 132 CPU minutes, while other simulations used up
 to four cores for part of the time. Commit e17f35f (3937883 with the noise post printing the
 residue fraction that the S-curve reads) passed `.ci/run` unpinned on eight cores in 1382 s and
-100 CPU minutes with the same figures, while `make` ran beside it for 40 s; it was not run pinned. The two sign-off
-configurations run at once. The largest parts are the race bench, whose channel runs keep the
+100 CPU minutes with the same figures, while `make` ran beside it for 40 s; it was not run pinned.
+Commit 25740c2, which changes only documents and a comment beside the .ic of the channel netlist,
+passed `.ci/run` on a clean clone with an empty HOME, pinned to two cores, in 3102 s and 97 CPU
+minutes (5810 s of user time in `make test`), with the figures of the tables above and 199
+tcltests passed. The two sign-off configurations run at once. The largest parts are the race bench, whose channel runs keep the
 logic as kit transistor netlists (about 8, 11 and 20 CPU minutes at tt, ss and ff in runs by hand
 with `signoff sim`), and the 30 dispersion samples. The other channel decks, whose logic runs in
 Icarus, take 30 to 45 CPU s a corner.
