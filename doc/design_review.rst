@@ -675,4 +675,4 @@ while they were redrawn.
        raised threshold after a large hit, power-up, and that 20 mV injects over 1 ke-.
      - serious
      - Stated in the datasheet.
-     - none here, a document change
+     - no bench, runs by hand; signoff/pending

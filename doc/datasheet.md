@@ -52,7 +52,7 @@ burst.
 
 After a large hit the CSA baseline undershoots while the Krummenacher loop recovers, so the
 threshold stands higher for a few microseconds. At ss a 2000 e- hit 1 us after a 20 ke- hit is not
-detected.
+detected (a run by hand of the whole channel on the kit's transistor logic, not kept as a bench).
 
 COUNT is loaded where HIT falls. It is valid from 2 ns after that CLK40 edge for at least one CLK40
 period, and stays until the next load or until the logic reset of the next baseline phase. Sample
@@ -76,8 +76,9 @@ after the threshold step, once it has settled at the latch input.
 
 After power-up the sequencer can hold the switches open, and the storage nodes then lie far below
 VCM. The first baseline phases do not restore them. From that state a 10 ke- hit was not detected
-after one or two baseline phases of 300 ns at tt and ss. After power-up, repeat the baseline phase
-until a calibration injection gives a hit, and only then take data.
+after one or two baseline phases of 300 ns at tt and ss (runs by hand of the analog chain, not kept
+as benches). After power-up, repeat the baseline phase until a calibration injection gives a hit,
+and only then take data.
 
 ### Range
 
@@ -135,12 +136,13 @@ through the CSA gain and the shaping at the strobe. On the extracted core the pi
 for 1500 e- at typical, and held at that voltage at every corner. In the fast range the idle latch
 decides only in the start pulse of each rising CLK40 edge, so the threshold depends on when the
 charge arrives in the CLK40 cycle. At ss and ff, 2000 e- arriving 12.5 to 21.9 ns after a rising
-CLK40 edge is not detected in the fast range. Set the CLK40 phase so that in-time charge arrives
-less than 12.5 ns after a rising edge. The wiring of the drawn core loads the preamplifier, so the
-threshold is not proportional to VTH. The latch inputs are shielded so that every net that switches
-during a decision couples to LATP and LATN within 0.03 fF of each other. An earlier core without the
-shields needed only 0.055 V, because its unequal couplings lowered the threshold, so the pin must be
-set again whenever the latch rows are redrawn.
+CLK40 edge is not detected in the fast range (runs by hand of the analog chain with the core
+extracted, arrivals 3.1 ns apart, not kept as benches). Set the CLK40 phase so that in-time charge
+arrives less than 12.5 ns after a rising edge. The wiring of the drawn core loads the preamplifier,
+so the threshold is not proportional to VTH. The latch inputs are shielded so that every net that
+switches during a decision couples to LATP and LATN within 0.03 fF of each other. An earlier core
+without the shields needed only 0.055 V, because its unequal couplings lowered the threshold, so the
+pin must be set again whenever the latch rows are redrawn.
 
 ## Key parameters
 
