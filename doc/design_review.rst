@@ -671,8 +671,9 @@ while they were redrawn.
        had to stay the same circuit.
      - read in the schematics
    * - H5
-     - The datasheet omitted that fast-range detection depends on the CLK40 phase of arrival, the
-       raised threshold after a large hit, power-up, and that 20 mV injects over 1 ke-.
+     - The datasheet omitted: fast-range detection depends on CLK40 arrival phase; raised
+       threshold after a large hit; power-up, checked by a small injection; 20 mV injects over
+       1 ke-.
      - serious
      - Stated in the datasheet.
      - no bench, runs by hand; signoff/pending

@@ -77,8 +77,10 @@ after the threshold step, once it has settled at the latch input.
 After power-up the sequencer can hold the switches open, and the storage nodes then lie far below
 VCM. The first baseline phases do not restore them. From that state a 10 ke- hit was not detected
 after one or two baseline phases of 300 ns at tt and ss (runs by hand of the analog chain, not kept
-as benches). After power-up, repeat the baseline phase until a calibration injection gives a hit,
-and only then take data.
+as benches). After power-up, repeat the baseline phase until an injection just above the
+threshold gives a hit, and only then take data. A large injection gives a hit too early. At ss an
+injection of 200 mV gave a hit after the third baseline phase of 300 ns, and 1000 e- was then
+detected and 2000 e- missed until the sixth (a run by hand of the same kind).
 
 ### Range
 
