@@ -160,10 +160,13 @@ residue fraction that the S-curve reads) passed `.ci/run` unpinned on eight core
 Commit 25740c2, which changes only documents and a comment beside the .ic of the channel netlist,
 passed `.ci/run` on a clean clone with an empty HOME, pinned to two cores, in 3102 s and 97 CPU
 minutes (5810 s of user time in `make test`), with the figures of the tables above and 199
-tcltests passed. The two sign-off configurations run at once. The largest parts are the race
-bench, whose channel runs keep the logic as kit transistor netlists (about 8, 11 and 20 CPU
-minutes at tt, ss and ff in runs by hand with `signoff sim`), and the 30 dispersion samples. The
-other channel decks, whose logic runs in Icarus, take 30 to 45 CPU s a corner.
+tcltests passed. Commit 1159152, which changes only documents and signoff/pending, passed the same
+pinned run in 2050 s and 65 CPU minutes (3878 s of user time in `make test`) with the same figures
+and 199 tcltests; the 1052 s between the two was not traced to one bench. The two sign-off
+configurations run at once. The largest parts are the race bench, whose channel runs keep the logic
+as kit transistor netlists (about 8, 11 and 20 CPU minutes at tt, ss and ff in runs by hand with
+`signoff sim`), and the 30 dispersion samples. The other channel decks, whose logic runs in Icarus,
+take 30 to 45 CPU s a corner.
 
 ## Design
 
