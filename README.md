@@ -159,14 +159,17 @@ residue fraction that the S-curve reads) passed `.ci/run` unpinned on eight core
 100 CPU minutes with the same figures, while `make` ran beside it for 40 s; it was not run pinned.
 Commit 25740c2, which changes only documents and a comment beside the .ic of the channel netlist,
 passed `.ci/run` on a clean clone with an empty HOME, pinned to two cores, in 3102 s and 97 CPU
-minutes (5810 s of user time in `make test`), with the figures of the tables above and 199
-tcltests passed. Commit 1159152, which changes only documents and signoff/pending, passed the same
-pinned run in 2050 s and 65 CPU minutes (3878 s of user time in `make test`) with the same figures
-and 199 tcltests; the 1052 s between the two was not traced to one bench. The two sign-off
-configurations run at once. The largest parts are the race bench, whose channel runs keep the logic
-as kit transistor netlists (about 8, 11 and 20 CPU minutes at tt, ss and ff in runs by hand with
-`signoff sim`), and the 30 dispersion samples. The other channel decks, whose logic runs in Icarus,
-take 30 to 45 CPU s a corner.
+minutes (5810 s of user time in `make test`), with the figures of the tables above and 199 tcltests
+passed. Commit 1159152, which changes only documents and signoff/pending, passed the same pinned
+run in 2050 s and 65 CPU minutes (3878 s of user time in `make test`) with 199 tcltests; its
+values.csv was read against the tables above from the threshold rows to flow_setup, and its two
+misses were the same figures. The 1052 s between the two pinned runs was not traced to one bench.
+Commit ed034b0, which adds only that run to this README, passed `.ci/run` unpinned on eight cores
+in 777 s and 57 CPU minutes, and its values.csv gave every figure of the tables above. The two
+sign-off configurations run at once. The largest parts are the race bench, whose channel runs keep
+the logic as kit transistor netlists (about 8, 11 and 20 CPU minutes at tt, ss and ff in runs by
+hand with `signoff sim`), and the 30 dispersion samples. The other channel decks, whose logic runs
+in Icarus, take 30 to 45 CPU s a corner.
 
 ## Design
 
